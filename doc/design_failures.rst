@@ -1,0 +1,112 @@
+Design failures
+===============
+
+Each failure met while the first circuit was designed is kept here with its
+cause and the fix that the design now carries. Bench failures are listed too,
+because each one once gave a wrong figure.
+
+Bias reference
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Core current 4.31 µA instead of 5 µA
+     - MN1 sits in moderate inversion, so the gate-voltage difference across
+       R1 was only 66 mV.
+     - R1 reduced from 15.4 kΩ to 13.9 kΩ.
+   * - The vcasp generator left the load replica in triode
+     - Its top device copied the load, which left 70 mV across the replica.
+     - A narrow triode device sets the load Vsd instead.
+   * - vcasn at 1.45 V
+     - Two stacked diodes.
+     - The lower diode became a long triode device.
+   * - Start-up branch drew 0.4 µA while the core ran
+     - The pull-up had its gate on pd.
+     - Its gate now comes from ngate behind the pd switch, at L = 16.
+   * - The start-up bench could not find the release of pd
+     - ``.param vdd`` is not visible from the control block.
+     - The threshold comes from the final value of v(VDD).
+
+OTA
+---
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - vcasp below VSS at ss_cold
+     - A pfet 16/0.5 cascode needs Vsg of 1.26 V at 10 µA and −40 °C.
+     - PMOS cascode 40/0.25 (Vsg 1.10 V).
+   * - vo1 common mode settled at 0.70 V after preset
+     - During preset stage 1 has no common-mode control and vo1 falls to
+       0.26 V. C1 still met vo1 during q1 and carried the wrong charge into the
+       loop.
+     - C1's output-side switch goes to the C2 plate behind the sense gate, so
+       C1 also refreshes against VCM during preset.
+   * - Held output 0.855 V instead of 0.8 V at ss_cold
+     - The p1 shorts reached megaohms at 0.9 V and left 55 mV on Cc.
+     - Both shorts are nfet 8/0.15 with pfet 16/0.15. The residue is 0.16 mV.
+   * - Common-mode loop gain read 0 dB at every frequency
+     - Injection at the control node of the hold state, which also carries a
+       positive common-mode path through Cf and the tail.
+     - The loop is broken between the sense node and the gates it drives.
+
+Phase generator and sampling network
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - phase_gen did not parse
+     - A length parameter was named ``ln``, the natural logarithm in ngspice.
+     - Renamed ``lenn`` and ``lenp``.
+   * - PD shorted to its own buffer
+     - SPICE does not tell ``PD`` from ``pd``.
+     - The buffered line is ``pd_buf`` in phase_gen and at the top level.
+   * - p1e led p1 by 7.6 ns
+     - Inverters at L = 2 gave 1.9 ns a stage.
+     - L = 1 in the p1e chain and 1.2 in the non-overlap chains.
+   * - 0.7 mV of sample-to-sample memory at ss_cold
+     - The top-plate TG at W = 10 measured 75 kΩ.
+     - Widened to 16/16 (50 kΩ at most).
+   * - A bootstrap node reached 2.47 V at ff_hot
+     - The channel charge of the protection device threw a floating node
+       above VDD at turn-on.
+     - A small device ties that node to VDD while the switch is on.
+
+Whole circuit
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - READY never rose, outputs stuck at 0.11 V
+     - The top level named the buffered power-down line ``pd`` beside the
+       ``PD`` pin, so the pin was shorted to the buffer's output.
+     - The net is ``pd_buf``.
+   * - The sequencer counted wrongly in the settle bench
+     - With ngspice's default truncation tolerance and 2 ns steps the kit's
+       flip-flops missed or added clock edges. Runs at 0.5 ns steps counted
+       right.
+     - Every run uses ``trtol=1``, set once in the sign-off configuration.
+   * - Output common mode near 0.1 V with the first bias reference
+     - The reference was drawn to the provisional bias definitions, and the
+       OTA's final loads and cascodes need other levels.
+     - The output branches of bias_ref were redrawn to the OTA's bias
+       definitions.

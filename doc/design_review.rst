@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading and hand
+calculation. Each finding below names its failing case, the fix that the
+design carries and the test or run that covers it. A run marked "outside CI"
+was made once with the command shown in its results file and is not repeated
+by ``make check``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 22 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Mid-rail switches barely conduct at ss_cold
+     - A plain TG (nfet 4/0.15, pfet 8/0.15) passing 0.9 V measures 249 kΩ at
+       1.62 V and −40 °C, so the p2 bottom-plate switch alone gives τ near
+       250 ns on Cs.
+     - serious
+     - Input and p2 switches bootstrap their NMOS gate to hold Vgs at VDD.
+       Other switches are TGs sized for their RC at ss_cold.
+     - ``benches/sc_switch_res.sp`` at ss_cold over 0.75 to 1.05 V (outside
+       CI), and the settle_time row at every corner.
+   * - Common-mode loops not converged at the first hold after wake
+     - Each refresh removes only C1/(C1 + C2) of the error, so two or three
+       refreshes from the power-down state leave 0.1 to 0.3 V.
+     - serious
+     - The sequencer raises preset in the last forced period. It places every
+       C2 at its final charge and holds each control node at its reference.
+     - The wake bench at every corner, from outputs at 0 V and at VDD.
+   * - Output common mode assumed loop gain that the loop lacks
+     - The switched-capacitor loop leaves the output common mode off by the
+       control node's offset from its reference. A 1 µA replica error on a
+       quarter of the output NMOS gives 16 mV.
+     - serious
+     - Both output gates are level-shifted from refreshed capacitors. The
+       second loop controls half of the output NMOS, and the references come
+       from replicas at their real drain voltages.
+     - output_cm at every corner, and output_cm_mismatch over 30 samples.
+   * - Stability and model decks have no operating point
+     - In hold the control nodes, level-shift gates and summing nodes touch
+       only capacitors and open switches, so a DC solution puts vo1 at a rail.
+     - serious
+     - The stability deck runs the switched circuit to steady state first and
+       ties each such node to its transient value through 10 GΩ.
+     - The stability bench's own operating-point check and its three
+       phase-margin rows.
+   * - Start-up branch conducts through power-down
+     - The injector sees a core with no current during all of power-down and
+       pushes into a clamped line, tens of µA at ff_hot.
+     - serious
+     - pd opens the start-up's only supply path.
+     - sleep_current at ff_hot, startup_ramp and startup_time.
+   * - The bench's DAC switch races the output short
+     - Closing at the CLK fall joins both DACs through the p1 short and erases
+       96% of the held −0.8 V.
+     - serious
+     - The bench closes its switch 20 ns after CLK falls and opens it 10 ns
+       before CLK rises.
+     - The settle bench's ``dac_previous`` row at every corner.
+   * - Headroom left out the input common-mode range
+     - The OTA input moves by 0.74 of the input common-mode error. With vo1 at
+       VDD − Vsg the input device and cascode share 0.24 V at ss_cold.
+     - minor
+     - vo1 sits at 0.9 V now that both output gates are level-shifted.
+     - Runs outside CI at ss_cold with the input common mode at 0.85 and
+       0.95 V.
+   * - CI time
+     - 30 cold-started whole-circuit samples at 3 minutes each take
+       90 core-minutes.
+     - minor
+     - Mismatch rows run at tt only from a preset state, and no planted fault
+       targets a sampled row.
+     - The CI run time recorded in the README.
+   * - Offset stretch row does not close at 15 µm²
+     - 3.4 mV·µm on 15 µm² gives 5.0 mV at 3σ from the pair alone.
+     - minor
+     - Input devices of 30 µm² a side and PMOS loads of 40 µm² with
+       gm_p/gm_n near 0.27.
+     - input_offset over 30 samples.
+   * - Sequencer unreset during a supply ramp
+     - Flip-flops power up at random, so READY can be high while bias_ref
+       starts.
+     - minor
+     - PD must be asserted while VDD ramps. The README states it in the port
+       table.
+     - The sequencer bench's reset test (unknown_outputs).
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 22 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The forced reset never recharged the input bootstraps
+     - force keeps p1 high from PD release to the third rising edge. A
+       bootstrap recharges only while its switch is off, so the input switches
+       have no boost and Cs does not acquire the input for the first hold.
+     - serious
+     - The input switches follow q1, which keeps following CLK during the
+       forced reset, so their bootstraps recharge while CLK is low.
+     - The wake bench, which holds +0.2 V at the input and measures against a
+       later steady-state hold.
+   * - An early first clock edge presets the loops from unsettled references
+     - With the first rising edge just after release, preset runs from 2 to
+       4 µs. A reference that needs 4.5 µs passes the 5 µs row, but the stored
+       error shifts the first holds' output common mode.
+     - serious
+     - bias_ref settles in well under 2 µs at every corner.
+     - The wake bench with the first edge just after release and 2 µs later,
+       the row wake_output_cm on the first hold after READY, and the row
+       startup_time_plan (2 µs).

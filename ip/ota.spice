@@ -1,0 +1,42 @@
+* Two-stage fully differential OTA
+
+.include ota_stage1.spice
+.include ota_stage2.spice
+.include cmfb_sc.spice
+
+.subckt ota VDD VSS vgp vgn OUTP OUTN VCM vbn vcasn vcasp vbp vbp2 vbn2 vcmfb1_ref vcmfb2_ref
++ p1 p1_b q1 q1_b q2 q2_b pre pre_b pd pd_b
+
+* stages
+xstage1 VDD VSS vgp vgn vo1p vo1n vbn vcasn vcasp vbp vctl1 p1 p1_b pd_b ota_stage1
+xstage2 VDD VSS vo1p vo1n gpp gpn gnp gnn ccp ccn OUTP OUTN vbp2 vbn2 vctl2 p1 p1_b pd pd_b
++ ota_stage2
+
+* common-mode loops
+xcmfb1 VDD VSS vo1p vo1n vctl1 VCM vcmfb1_ref q1 q1_b q2 q2_b pre pre_b cmfb_sc
+xcmfb2 VDD VSS OUTP OUTN vctl2 VCM vcmfb2_ref q1 q1_b q2 q2_b pre pre_b cmfb_sc
+
+* level-shift capacitors, Cbp 0.4 pF and Cbn 0.2 pF
+* Bottom plates go on vo1, which already carries Cc, to spare the gates the plate parasitic.
+xcbpp gpp vo1p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcbpn gpn vo1n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcbnp gnp vo1p sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcbnn gnn vo1n sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+* Miller capacitors, 0.6 pF
+xccp ccp OUTP sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
+xccn ccn OUTN sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
+
+* wire loads until drawn
+cw_vo1p vo1p VSS 10f
+cw_vo1n vo1n VSS 10f
+cw_outp OUTP VSS 20f
+cw_outn OUTN VSS 20f
+cw_vctl1 vctl1 VSS 5f
+cw_vctl2 vctl2 VSS 5f
+cw_gpp gpp VSS 8f
+cw_gpn gpn VSS 8f
+cw_gnp gnp VSS 5f
+cw_gnn gnn VSS 5f
+
+.ends ota

@@ -1,0 +1,287 @@
+# ngspice decks of the model bench
+
+from dataclasses import dataclass
+
+from model import spice
+
+PERIOD = 2e-6
+FIRST_RISE = 1e-6
+EDGE = 2e-9
+DAC_CLOSE = 20e-9
+DAC_OPEN = 10e-9
+SEQUENCER_DELAY = 50e-9
+VCM = 0.9
+
+# Nodes that only capacitors hold during the hold phase
+BOOSTED = ["xnetwork.xhp.g", "xnetwork.xhn.g"]
+HELD = ["vgp", "vgn", "xota.gpp", "xota.gpn", "xota.gnp", "xota.gnn", "xota.vctl1", "xota.vctl2", *BOOSTED]
+WATCHED = HELD + ["xota.vo1p", "xota.vo1n", "outp", "outn"]
+
+# Phase lines of the top level and their levels in hold
+HOLD_LEVELS = [("p1", "0"), ("p1_b", "{vdd}"), ("q1", "0"), ("q1_b", "{vdd}"), ("q2", "{vdd}"), ("q2_b", "0"),
+               ("pre", "0"), ("pre_b", "{vdd}"), ("pd_buf", "0"), ("pd_b", "{vdd}")]
+
+
+@dataclass
+class Holds:
+    """Hold phases of a deck: the CLK falling edge of each and the differential input it holds."""
+    falls: list
+    levels: list
+
+    def ends(self):
+        return [fall + PERIOD / 2 - DAC_OPEN for fall in self.falls]
+
+
+def hold_schedule(levels, first_fall):
+    """Holds at every CLK falling edge from first_fall, one input level each."""
+    return Holds([first_fall + index * PERIOD for index in range(len(levels))], list(levels))
+
+
+def input_sources(holds):
+    """PWL sources behind 1 kohm for INP and INN, each level settled before its sample phase."""
+    points_p, points_n = ["0", f"{VCM + holds.levels[0] / 2:.6g}"], ["0", f"{VCM - holds.levels[0] / 2:.6g}"]
+    for index in range(1, len(holds.levels)):
+        change = holds.falls[index] - 0.75 * PERIOD
+        for points, sign in ((points_p, 1), (points_n, -1)):
+            before = VCM + sign * holds.levels[index - 1] / 2
+            after = VCM + sign * holds.levels[index] / 2
+            points += [f"{change:.6g}", f"{before:.6g}", f"{change + EDGE:.6g}", f"{after:.6g}"]
+    return [f"vin_p inp_src 0 pwl({' '.join(points_p)})",
+            f"vin_n inn_src 0 pwl({' '.join(points_n)})"]
+
+
+def clock_source(static=False):
+    if static:
+        return "vclk clk_src 0 0"
+    return f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_RISE:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})"
+
+
+def dac_sources(static=False):
+    """Gate drives of the SAR switch, closed DAC_CLOSE after each CLK fall and opened DAC_OPEN before each rise."""
+    if static:
+        return ["vdac_on dac_on 0 {vdd}", "vdac_off dac_off 0 0"]
+    start = FIRST_RISE + PERIOD / 2 + DAC_CLOSE
+    width = PERIOD / 2 - DAC_CLOSE - DAC_OPEN - EDGE
+    return [f"vdac_on dac_on 0 pulse(0 {{vdd}} {start:g} {EDGE:g} {EDGE:g} {width:g} {PERIOD:g})",
+            f"vdac_off dac_off 0 pulse({{vdd}} 0 {start:g} {EDGE:g} {EDGE:g} {width:g} {PERIOD:g})"]
+
+
+# SAR switch sized like the SAR's own, 1 pF capacitor DAC behind it
+DAC_LOAD = """rdac_on dac_on dac_gate 1k
+rdac_off dac_off dac_gate_b 1k
+xsw_pn OUTP dac_gate DACP 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsw_pp OUTP dac_gate_b DACP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsw_nn OUTN dac_gate DACN 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsw_np OUTN dac_gate_b DACN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdac_p DACP 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+xdac_n DACN 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+"""
+
+
+def without_sequencer(top_text):
+    """Cards of the top level with its sequencer taken out and VSS written as node 0."""
+    lines = []
+    for card in spice.cards(top_text):
+        words = card.split()
+        if words[0].lower() in (".subckt", ".ends") or words[0].startswith("."):
+            continue
+        if words[0].lower().startswith("x") and spice.instance(card.lower())[2] == "sequencer":
+            continue
+        lines.append(" ".join("0" if word.lower() == "vss" else word for word in words))
+    return lines
+
+
+def block_circuit(top_text, static=False, holds=None):
+    """Pins, the top level without its sequencer, and the DAC load.
+
+    Sources take the sequencer's place. As after a wake, force holds the reset phase until the
+    third rising CLK edge, and preset is high from the second rising edge to the third.
+    """
+    lines = ["* supply, reference and pins",
+             "vdd VDD 0 {vdd}",
+             f"vcm_src vcm_src 0 {VCM}",
+             "rvcm vcm_src VCM 100",
+             "vpd pd_src 0 0",
+             "rpd pd_src PD 1k",
+             clock_source(static),
+             "rclk clk_src CLK 1k"]
+    if static:
+        lines += ["vforce force_src 0 0", "vpreset preset_src 0 0",
+                  f"vin_p inp_src 0 {VCM}", f"vin_n inn_src 0 {VCM}"]
+    else:
+        second, third = FIRST_RISE + PERIOD + SEQUENCER_DELAY, FIRST_RISE + 2 * PERIOD + SEQUENCER_DELAY
+        lines += [f"vforce force_src 0 pwl(0 {{vdd}} {third:g} {{vdd}} {third + EDGE:g} 0)",
+                  f"vpreset preset_src 0 pwl(0 0 {second:g} 0 {second + EDGE:g} {{vdd}} {third:g} {{vdd}} "
+                  f"{third + EDGE:g} 0)",
+                  *input_sources(holds)]
+    lines += ["rforce force_src force 1k", "rpreset preset_src preset 1k",
+              "rinp inp_src INP 1k", "rinn inn_src INN 1k", "",
+              "* the top level without its sequencer", *without_sequencer(top_text), "",
+              "* SAR switch and DAC", *dac_sources(static), DAC_LOAD]
+    return "\n".join(lines) + "\n"
+
+
+def includes(header, netlists):
+    return "".join(f'.include "{path}"\n' for path in [header, *netlists])
+
+
+def hold_deck(header, netlist, top_text, holds, stop):
+    """Switched transient of the stage without its sequencer, written to hold.dat."""
+    vectors = " ".join(f"v({node})" for node in ["clk", "inp", "inn", "dacp", "dacn", *WATCHED])
+    return f"""boundswing model, block run in hold
+{includes(header, netlist)}
+{block_circuit(top_text, holds=holds)}
+.control
+set num_threads=1
+save {vectors}
+echo "hold: switched transient to {stop * 1e6:g} us"
+tran 1n {stop:g} 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata hold.dat {vectors}
+.endc
+.end
+"""
+
+
+def tie_lines(values, following, driven=False):
+    """Sources that hold each capacitor-held node at its value from the transient.
+
+    A servo sets the summing nodes so that the differential output equals v(target). The
+    level-shifted gates follow vo1 by the capacitive divider measured in the transient, and each
+    control node follows its stage's output common mode one for one, which closes both
+    common-mode loops at DC. The bootstrapped gates of the p2 switches keep their boosted level.
+    Each tie is a 1 GH inductor, which holds the operating point exactly and opens above
+    about 10 Hz, so that .noise sees the hold's own capacitors.
+    """
+    first = (values["xota.vo1p"] + values["xota.vo1n"]) / 2
+    second = (values["outp"] + values["outn"]) / 2
+    summing = ("vgp", "vgn") if driven else ("tie_vgp", "tie_vgn")
+    lines = ["vtarget target 0 dc 0 ac 1",
+             "bvid vid 0 v = v(outp) - v(outn) - v(target)",
+             f"btie_vgp {summing[0]} 0 v = {values['vgp']:.9g} + v(vid)/2",
+             f"btie_vgn {summing[1]} 0 v = {values['vgn']:.9g} - v(vid)/2"]
+    for gate, drain, side in (("gpp", "vo1p", "p"), ("gpn", "vo1n", "p"), ("gnp", "vo1p", "n"), ("gnn", "vo1n", "n")):
+        lines.append(f"btie_{gate} tie_{gate} 0 v = {values['xota.' + gate]:.9g} + "
+                     f"{following[side]:.6g}*(v(xota.{drain}) - {values['xota.' + drain]:.9g})")
+    lines += [f"btie_vctl1 tie_vctl1 0 v = {values['xota.vctl1']:.9g} + "
+              f"(v(xota.vo1p) + v(xota.vo1n))/2 - {first:.9g}",
+              f"btie_vctl2 tie_vctl2 0 v = {values['xota.vctl2']:.9g} + "
+              f"(v(outp) + v(outn))/2 - {second:.9g}"]
+    if not driven:
+        for node in BOOSTED:
+            lines.append(f"vtie_{tie_name(node)} tie_{tie_name(node)} 0 {values[node]:.9g}")
+    for node in HELD:
+        if not (driven and (node in BOOSTED or node in ("vgp", "vgn"))):
+            lines.append(f"ltie_{tie_name(node)} {node} tie_{tie_name(node)} 1e9")
+    return "\n".join(lines) + "\n"
+
+
+def tie_name(node):
+    return node.replace("xnetwork.", "").replace("xota.", "").replace(".", "_")
+
+
+def ota_in_hold(top_text):
+    """The OTA and bias_ref of the top level, every phase line held at its hold level by a source."""
+    lines = ["* supply and phase lines in hold",
+             "vdd VDD 0 {vdd}",
+             f"vcm VCM 0 {VCM}"]
+    lines += [f"v{net} {net} 0 {level}" for net, level in HOLD_LEVELS]
+    lines += ["", "* bias and OTA of the top level"]
+    lines += [card for card in without_sequencer(top_text)
+              if card.lower().startswith("x") and spice.instance(card.lower())[2] in ("ota", "bias_ref")]
+    return "\n".join(lines) + "\n"
+
+
+def sweep_deck(header, netlist, top_text, values, following, devices, units, span=0.9, points=9):
+    """Open-loop DC transfer of the OTA in the hold state, its input capacitance and the MIM units."""
+    capacitance = " + ".join(f"abs(@m.{device}[cgg])" for device in devices)
+    probes = "\n".join(f"vprobe{index} probe{index} 0 dc 0 ac 1\n"
+                       f"xprobe{index} probe{index} 0 {spice.MIM} w={w:g} l={l:g}"
+                       for index, (w, l) in enumerate(units))
+    units_let = "\n".join(f"let unit{index} = -imag(i(vprobe{index}))/(2*pi*1e6)\nprint unit{index}"
+                          for index in range(len(units)))
+    return f"""boundswing model, OTA transfer in hold
+{includes(header, netlist)}
+.options reltol=1e-4 vntol=1e-10
+{ota_in_hold(top_text)}
+* ties, with a servo on the summing nodes that sets the differential output to v(target)
+{tie_lines(values, following, driven=True)}
+* one of each MIM unit on its own
+{probes}
+
+.control
+set num_threads=1
+echo "sweep: operating point"
+op
+let op_outp = v(outp)
+let op_outn = v(outn)
+let cin = {capacitance}
+print op_outp op_outn cin
+
+* Sweep out from the operating point each way, because a first step to a full-scale output fails
+echo "sweep: differential output from 0 to {span:g} V"
+dc vtarget 0 {span:g} {span / points:g}
+set wr_singlescale
+set wr_vecnames
+wrdata sweep_up.dat v(target) v(outp) v(outn) v(vgp) v(vgn)
+echo "sweep: differential output from 0 to {-span:g} V"
+dc vtarget 0 {-span:g} {-span / points:g}
+wrdata sweep_down.dat v(target) v(outp) v(outn) v(vgp) v(vgn)
+
+echo "sweep: MIM units at 1 MHz"
+ac lin 1 1meg 1meg
+{units_let}
+.endc
+.end
+"""
+
+
+def noise_deck(header, netlist, top_text, values, following, start=100, stop=1e10):
+    """Noise on the DAC in the hold state, integrated from START to STOP Hz.
+
+    The DAC is the node that the SAR samples, so its switch limits the band and adds its own noise.
+    """
+    return f"""boundswing model, OTA noise in hold
+{includes(header, netlist)}
+{block_circuit(top_text, static=True)}
+* ties
+{tie_lines(values, following)}
+.control
+set num_threads=1
+echo "noise: operating point"
+op
+let op_outp = v(outp)
+let op_outn = v(outn)
+print op_outp op_outn
+echo "noise: {start:g} Hz to {stop:g} Hz"
+noise v(dacp,dacn) vtarget dec 10 {start:g} {stop:g}
+setplot noise2
+print onoise_total
+.endc
+.end
+"""
+
+
+def whole_deck(header, netlist, fixture, holds, stop):
+    """The whole circuit in its fixture, power-down released before the first clock edge."""
+    vectors = "v(clk) v(ready) v(outp) v(outn) v(dacp) v(dacn) v(inp) v(inn)"
+    return f"""boundswing model, whole circuit
+{includes(header, netlist)}.include "{fixture}"
+
+vpd pd_src 0 pulse({{vdd}} 0 0.5u 2n 2n 1 1)
+{clock_source()}
+{chr(10).join(input_sources(holds))}
+{chr(10).join(dac_sources())}
+
+.control
+set num_threads=1
+save {vectors}
+echo "whole: transient to {stop * 1e6:g} us"
+tran 1n {stop:g} 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata whole.dat {vectors}
+.endc
+.end
+"""

@@ -1,0 +1,140 @@
+# Parameter fits of the stage model
+
+import dataclasses
+
+import numpy as np
+from numpy.polynomial import polynomial
+from scipy import optimize
+
+from model import stage as model
+
+
+class FitError(Exception):
+    pass
+
+
+# Static transfer of the OTA
+
+def fit_transfer(target, output, ota_in, degree=5, tolerance=1e-3, reach=0.8):
+    """Coefficients of the OTA input as a polynomial of its settled output, from a servo DC sweep.
+
+    Every point must have reached its target output, the outputs must cover +-reach, and the
+    OTA must invert (its input falls as its output rises) across the sweep.
+    """
+    target, output, ota_in = (np.asarray(values, dtype=float) for values in (target, output, ota_in))
+    if not (target.shape == output.shape == ota_in.shape) or target.size < degree + 3:
+        raise FitError("the sweep has too few points")
+    if not np.all(np.isfinite(output)) or not np.all(np.isfinite(ota_in)):
+        raise FitError("the sweep has a value that is not finite")
+    missed = np.abs(output - target) > tolerance
+    if np.any(missed):
+        raise FitError(f"the OTA missed its target output by {np.max(np.abs(output - target)) * 1e3:.1f} mV")
+    if output.min() > -reach or output.max() < reach:
+        raise FitError(f"the sweep covers {output.min():.2f} to {output.max():.2f} V, not +-{reach} V")
+    order = np.argsort(output)
+    if np.any(np.diff(ota_in[order]) >= 0):
+        raise FitError("the OTA does not invert across the sweep")
+
+    # Fit on a scaled output so that the powers stay comparable
+    span = np.max(np.abs(output))
+    scaled = polynomial.polyfit(output / span, ota_in, degree)
+    residual = ota_in - polynomial.polyval(output / span, scaled)
+    if np.max(np.abs(residual)) > 0.01 * np.ptp(ota_in):
+        raise FitError("a polynomial of degree {degree} does not follow the OTA transfer")
+    return tuple(coefficient / span ** power for power, coefficient in enumerate(scaled))
+
+
+def divider(gates, drains):
+    """Mean ratio of a level-shifted gate's differential swing to its drive's, over a few holds."""
+    gates, drains = np.asarray(gates, dtype=float), np.asarray(drains, dtype=float)
+    usable = np.abs(drains) > 1e-4
+    if not np.any(usable):
+        raise FitError("no hold moved vo1 enough to measure the level-shift divider")
+    ratio = float(np.mean(gates[usable] / drains[usable]))
+    if not 0.05 < ratio < 1.0:
+        raise FitError(f"level-shift divider of {ratio:.3f} is outside 0.05 to 1")
+    return ratio
+
+
+# Output common mode
+
+def fit_common_mode(output, common, vcm=0.9, degree=2):
+    """Coefficients of the output common mode minus VCM as a polynomial of the differential output."""
+    output, common = np.asarray(output, dtype=float), np.asarray(common, dtype=float)
+    if output.size <= degree or len(np.unique(np.round(output, 6))) <= degree:
+        raise FitError("too few distinct holds for the common-mode fit")
+    return tuple(polynomial.polyfit(output, common - vcm, degree))
+
+
+# Settling in hold
+
+SETTLING = ("start", "omega", "zeta", "slew", "dac_share")
+LOWER = (0.0, 2 * np.pi * 0.2e6, 0.2, 1e6, 0.0)
+UPPER = (100e-9, 2 * np.pi * 500e6, 5.0, 1e10, 1.0)
+
+# Relative steps of the finite differences; the start moves the waveform on the model's time
+# grid, so it takes a step of a good part of that grid.
+STEPS = (0.03, 1e-3, 1e-3, 1e-3, 1e-3)
+
+
+def first_guess(records):
+    """Start, natural frequency and slope limit read off the waveforms themselves."""
+    steps = [record for record in records if abs(record["target"]) > 1e-3]
+    if not steps:
+        raise FitError("no hold moved the output by more than 1 mV")
+    small = min(steps, key=lambda record: abs(record["target"]))
+    large = max(steps, key=lambda record: abs(record["target"]))
+    time, output = small["time"], small["output"] * np.sign(small["target"])
+    moved = np.nonzero(output > 0.1 * abs(small["target"]))[0]
+    start = time[moved[0]] if len(moved) else 10e-9
+    risen = np.nonzero(output > 0.9 * abs(small["target"]))[0]
+    rise = max((time[risen[0]] if len(risen) else 100e-9) - start, 2e-9)
+    # Take the mean slope from a fifth to three fifths of the large step, a little under its slew rate
+    level = large["output"] * np.sign(large["target"]) / abs(large["target"])
+    lower = np.nonzero(level > 0.2)[0]
+    upper = np.nonzero(level > 0.6)[0]
+    if len(lower) and len(upper) and upper[0] > lower[0]:
+        slope = 0.4 * abs(large["target"]) / (large["time"][upper[0]] - large["time"][lower[0]])
+    else:
+        slope = abs(large["target"]) / 50e-9
+    guess = [max(start - 1e-9, 0.0), 2.5 / rise, 0.8, slope, 0.3]
+    return [float(np.clip(value, low * 1.001 + 1e-30, high * 0.999)) for value, low, high in zip(guess, LOWER, UPPER)]
+
+
+def fit_settling(base, records, window=300e-9, step=0.5e-9, tolerance=0.05):
+    """Settling parameters that best follow the transistors' holds over their first WINDOW.
+
+    Each record holds time (from the CLK fall), output, target (its settled value) and previous
+    (the DAC's value before its switch closes). The residual of each hold is scaled by the
+    largest move in it, and its rms must stay within TOLERANCE.
+    """
+    if not records:
+        raise FitError("no hold to fit the settling to")
+    grid = np.arange(0.0, window, step)
+    measured = np.column_stack([np.interp(grid, record["time"], record["output"]) for record in records])
+    targets = np.array([record["target"] for record in records])
+    previous = np.array([record["previous"] for record in records])
+    scale = np.maximum(np.maximum(np.abs(targets), np.abs(previous - targets)), 1e-3)
+
+    def residual(values):
+        trial = dataclasses.replace(base, **dict(zip(SETTLING, values)), hold_end=window, step=step)
+        return ((model.hold_waveform(trial, targets, previous, grid) - measured) / scale).ravel()
+
+    # Start from an underdamped, a critical and an overdamped guess and keep the best
+    best = None
+    for zeta in (0.5, 1.0, 2.0):
+        guess = first_guess(records)
+        guess[SETTLING.index("zeta")] = zeta
+        try:
+            found = optimize.least_squares(residual, guess, bounds=(LOWER, UPPER), x_scale=np.abs(guess),
+                                           diff_step=STEPS, max_nfev=300)
+        except ValueError as error:
+            raise FitError(f"settling fit failed: {error}") from None
+        if found.success and (best is None or found.cost < best.cost):
+            best = found
+    if best is None:
+        raise FitError("the settling fit did not converge")
+    rms = float(np.sqrt(np.mean(best.fun ** 2)))
+    if rms > tolerance:
+        raise FitError(f"settling fit left an rms error of {rms * 100:.1f}% of the step")
+    return dict(zip(SETTLING, map(float, best.x))), rms

@@ -1,0 +1,319 @@
+"""Tests of the stage model, its fits and the model bench's measurements."""
+
+import dataclasses
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import bench, figures, fit, spice  # noqa: E402
+from model import stage as model  # noqa: E402
+
+IDEAL = model.Stage(cs=1e-12, cf=0.25e-12, cin=0.15e-12)
+
+
+# Static transfer
+
+def test_ideal_ota_gives_exactly_four():
+    inputs = np.array([0.2, -0.1, 0.0, 0.0375])
+    assert np.allclose(model.settled_output(IDEAL, inputs), 4 * inputs, rtol=0, atol=1e-15)
+
+
+def test_finite_gain_lowers_the_output_by_the_loop_gain():
+    gain = 1000.0
+    stage = dataclasses.replace(IDEAL, transfer=(0.0, -1 / gain))
+    expected = 4 * 0.2 / (1 + (1.4 / 0.25) / gain)
+    assert model.settled_output(stage, 0.2) == pytest.approx(expected, rel=1e-12)
+    assert model.open_loop_gain(stage, 0.3) == pytest.approx(gain)
+
+
+def test_gain_compression_bends_the_transfer_toward_zero():
+    stage = dataclasses.replace(IDEAL, transfer=(0.0, -1e-3, 0.0, -1e-3))
+    small, large = model.settled_output(stage, [0.01, 0.2]) / np.array([0.01, 0.2])
+    assert large < small < 4
+
+
+def test_noninverting_ota_is_refused():
+    stage = dataclasses.replace(IDEAL, transfer=(0.0, 1.0))
+    with pytest.raises(ValueError):
+        model.settled_output(stage, 0.1)
+
+
+# Settling
+
+def test_hold_without_dynamics_limits_reaches_the_target():
+    stage = dataclasses.replace(IDEAL, transfer=(0.0, -1e-4), omega=2 * math.pi * 100e6, zeta=0.9, slew=1e12)
+    inputs = np.array([0.2, -0.15, 0.05])
+    assert np.allclose(model.end_of_hold(stage, inputs), model.settled_output(stage, inputs), atol=1e-9)
+
+
+def test_critically_damped_hold_leaves_its_known_residue():
+    omega, end = 2 * math.pi * 1e6, 800e-9
+    stage = dataclasses.replace(IDEAL, start=0.0, omega=omega, zeta=1.0, slew=1e12, hold_end=end, step=0.01e-9)
+    residue = (1 + omega * end) * math.exp(-omega * end)
+    held = model.hold_waveform(stage, [0.8], [0.8])[0]
+    assert 0.8 - held == pytest.approx(0.8 * residue, rel=0.01)
+
+
+def test_slew_limit_sets_a_ramp():
+    stage = dataclasses.replace(IDEAL, start=10e-9, omega=2 * math.pi * 1e9, zeta=1.0, slew=10e6, dac_share=0.0)
+    trace = model.hold_waveform(stage, [0.8], [0.8], np.array([10e-9, 30e-9, 50e-9]))[:, 0]
+    assert trace == pytest.approx([0.0, 0.2, 0.4], abs=2e-3)
+
+
+def test_dac_pulls_the_output_toward_the_previous_sample():
+    stage = dataclasses.replace(IDEAL, start=0.0, omega=1.0, zeta=1.0, slew=1e12, dac_share=0.25, dac_close=20e-9)
+    trace = model.hold_waveform(stage, [0.0], [-0.8], np.array([10e-9, 30e-9]))[:, 0]
+    assert trace == pytest.approx([0.0, -0.2], abs=1e-6)
+
+
+# Noise
+
+def test_sampling_noise_has_its_known_value():
+    expected = math.sqrt(2 * 1.380649e-23 * 300.15 * 1.4e-12) / 1e-12
+    assert model.sampling_noise(IDEAL) == pytest.approx(expected, rel=1e-9)
+    assert 100e-6 < expected < 115e-6
+
+
+def test_noise_adds_in_power():
+    stage = dataclasses.replace(IDEAL, ota_noise=3 * model.sampling_noise(IDEAL) / 4)
+    assert model.input_noise(stage) == pytest.approx(1.25 * model.sampling_noise(IDEAL))
+
+
+# Spectrum
+
+def test_pure_sine_has_no_spur():
+    assert figures.sfdr_db(figures.coherent_sine(4096, 383, 0.6), 383) > 250
+
+
+def test_cubic_distortion_gives_its_known_sfdr():
+    amplitude, cubic = 0.6, 0.01
+    sine = figures.coherent_sine(4096, 383, amplitude)
+    fundamental = amplitude - 3 * cubic * amplitude ** 3 / 4
+    third = cubic * amplitude ** 3 / 4
+    expected = 20 * math.log10(fundamental / third)
+    assert figures.sfdr_db(sine - cubic * sine ** 3, 383) == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("second, third", [(2e-3, 1e-3), (1e-3, 2e-3)])
+def test_sfdr_takes_the_larger_harmonic(second, third):
+    amplitude = 0.5
+    phase = 2 * np.pi * 127 * np.arange(4096) / 4096
+    record = amplitude * (np.sin(phase) + second * np.cos(2 * phase) + third * np.sin(3 * phase))
+    expected = 20 * math.log10(1 / max(second, third))
+    assert figures.sfdr_db(record, 127) == pytest.approx(expected, abs=0.05)
+
+
+def test_model_sfdr_follows_a_known_compression():
+    # vout = 4 vin (1 - k vin^2) to first order, so HD3 is k A^2 / 4 of the fundamental
+    gain, bend = 2000.0, 0.5
+    stage = dataclasses.replace(IDEAL, transfer=(0.0, -1 / gain, 0.0, -bend / gain), omega=2 * math.pi * 100e6,
+                                slew=1e12)
+    record = model.end_of_hold(stage, figures.coherent_sine(1024, 31, 0.15))
+    beta = 0.25 / 1.4
+    third = bend * 0.6 ** 2 / (beta * gain) / 4
+    assert figures.sfdr_db(record, 31) == pytest.approx(-20 * math.log10(third), abs=0.3)
+
+
+def test_incoherent_or_broken_records_fail():
+    with pytest.raises(figures.MeasureError):
+        figures.coherent_sine(4096, 384, 0.6)
+    record = figures.coherent_sine(4096, 383, 0.6)
+    record[7] = np.nan
+    with pytest.raises(figures.MeasureError):
+        figures.sfdr_db(record, 383)
+    with pytest.raises(figures.MeasureError):
+        figures.sfdr_db(record[:4000], 383)
+
+
+# Agreement
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_agreement_takes_the_largest_difference_in_either_order(order):
+    model_values = np.array([0.8, -0.6, 0.3])[::order]
+    transistors = np.array([0.8005, -0.601, 0.3])[::order]
+    assert figures.largest_difference(model_values, transistors) == pytest.approx(1e-3)
+    assert figures.largest_difference(transistors, model_values) == pytest.approx(1e-3)
+
+
+def test_agreement_needs_matching_holds():
+    with pytest.raises(figures.MeasureError):
+        figures.largest_difference([0.8, 0.4], [0.8])
+    with pytest.raises(figures.MeasureError):
+        figures.largest_difference([0.8, np.nan], [0.8, 0.4])
+
+
+# Fits
+
+def sweep(gain=3e5, bend=0.05, count=19):
+    output = np.linspace(-0.9, 0.9, count)
+    return output, output, -(output / gain) * (1 + bend * output ** 2) + 2e-9
+
+
+def test_transfer_fit_recovers_the_gain():
+    target, output, ota_in = sweep()
+    stage = dataclasses.replace(IDEAL, transfer=fit.fit_transfer(target, output, ota_in))
+    assert model.open_loop_gain(stage, 0.0) == pytest.approx(3e5, rel=1e-6)
+    assert model.open_loop_gain(stage, 0.6) == pytest.approx(3e5 / (1 + 3 * 0.05 * 0.36), rel=1e-6)
+
+
+def test_transfer_fit_refuses_a_bad_sweep():
+    target, output, ota_in = sweep()
+    with pytest.raises(fit.FitError):
+        fit.fit_transfer(target, output, -ota_in)
+    missed = output.copy()
+    missed[-1] -= 0.01
+    with pytest.raises(fit.FitError):
+        fit.fit_transfer(target, missed, ota_in)
+    with pytest.raises(fit.FitError):
+        fit.fit_transfer(target / 2, output / 2, ota_in / 2)
+
+
+def test_divider_and_common_mode_fits():
+    assert fit.divider([6.9e-3, -6.9e-3], [10e-3, -10e-3]) == pytest.approx(0.69)
+    with pytest.raises(fit.FitError):
+        fit.divider([2e-3], [1e-3])
+    output = np.array([-0.8, 0.0, 0.02, 0.8])
+    coefficients = fit.fit_common_mode(output, 0.9 - 4e-3 + 2e-3 * output ** 2)
+    assert coefficients == pytest.approx((-4e-3, 0.0, 2e-3), abs=1e-12)
+
+
+def test_settling_fit_recovers_known_parameters():
+    known = dataclasses.replace(IDEAL, start=10e-9, omega=2 * math.pi * 20e6, zeta=0.8, slew=40e6, dac_share=0.2,
+                                dac_close=22e-9, hold_end=990e-9, step=0.5e-9)
+    targets, previous = [0.02, 0.8, -0.8, 0.0], [0.0, 0.02, 0.8, -0.8]
+    time = np.arange(0, 990e-9, 0.5e-9)
+    trace = model.hold_waveform(known, targets, previous, time)
+    records = [{"time": time, "output": trace[:, index], "target": targets[index], "previous": previous[index]}
+               for index in range(4)]
+    found, rms = fit.fit_settling(dataclasses.replace(IDEAL, dac_close=22e-9, hold_end=990e-9), records)
+    assert rms < 1e-3
+    assert found["omega"] == pytest.approx(known.omega, rel=0.02)
+    assert found["zeta"] == pytest.approx(known.zeta, rel=0.02)
+    assert found["slew"] == pytest.approx(known.slew, rel=0.02)
+    assert found["dac_share"] == pytest.approx(known.dac_share, abs=0.01)
+
+
+# Simulator output
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(tmp_path / "hold.dat", ["time"])
+
+
+@pytest.mark.parametrize("text", [
+    "time v(outp)\n0 0.9\n1e-9 0.91\n",
+    "time v(outp)\n0 0.9\n1e-9 garbled\n2e-9 0.9\n",
+    "time v(outp)\n0 0.9\n1e-9 0.91 0.3\n2e-9 0.9\n",
+    "time v(outp)\n0 0.9\n1e-9 nan\n2e-9 0.9\n",
+    "time v(outn)\n0 0.9\n1e-9 0.9\n2e-9 0.9\n",
+])
+def test_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "hold.dat"
+    path.write_text(text)
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(path, ["time", "v(outp)"])
+
+
+def test_table_is_read_by_name(tmp_path):
+    path = tmp_path / "hold.dat"
+    path.write_text(" time v(OUTP)\n 0.0 0.9\n 1e-9 0.91\n 2e-9 0.92\n")
+    assert spice.read_table(path, ["time", "v(outp)"])["v(outp)"] == pytest.approx([0.9, 0.91, 0.92])
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector v(outp)", "doAnalyses: TRAN:  Timestep too small",
+                                  "Warning: singular matrix:  check node xota.vctl1", "noise simulation(s) aborted"])
+def test_log_with_an_error_fails(line):
+    with pytest.raises(spice.SimulationError):
+        spice.check_log(f"Doing analysis at TEMP = 27.0\n{line}\n", "hold")
+
+
+def test_log_without_analysis_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.check_log("Circuit: boundswing model\n", "hold")
+
+
+def test_values_are_read_and_a_missing_one_fails():
+    found = spice.read_values("cin = 1.4e-13\nunit0 = 2.5e-13\ni(v) = 1,2\nop_outp = nan\n")
+    assert spice.need(found, ["cin", "unit0"], "sweep") == [1.4e-13, 2.5e-13]
+    for name in ("onoise_total", "op_outp"):
+        with pytest.raises(spice.SimulationError):
+            spice.need(found, [name], "sweep")
+
+
+def fake_ngspice(folder, monkeypatch, script):
+    program = folder / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{Path('/usr/bin')}:{Path('/bin')}")
+
+
+def test_a_failing_simulator_fails_the_run(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Doing analysis at TEMP = 27'\necho 'Error: singular matrix'\n")
+    with pytest.raises(spice.SimulationError):
+        spice.run("title\n.end\n", "hold", tmp_path)
+
+
+def test_a_simulator_exit_code_fails_the_run(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Doing analysis at TEMP = 27'\nexit 3\n")
+    with pytest.raises(spice.SimulationError):
+        spice.run("title\n.end\n", "hold", tmp_path)
+
+
+def test_bench_prints_no_figure_without_its_corner(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main() == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_bench_prints_no_figure_when_a_simulation_fails(tmp_path, monkeypatch, capsys):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Error: unknown subckt'\n")
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text(Path(bench.ROOT / "ip" / "ota.spice").read_text())
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    if not (bench.ROOT / "build" / "sequencer" / "sequencer.spice").is_file():
+        pytest.skip("the sequencer netlist is not built (make netlists)")
+    assert bench.main() == 1
+    assert capsys.readouterr().out == ""
+
+
+# Netlist
+
+NETWORK = """* network
+.subckt sc_network VDD VSS INP INN VCM vgp vgn OUTP OUTN q1 q1_b p1e p1e_b p2 p2_b
+xcs1 vgp bpp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcs2 vgp bpp sky130_fd_pr__cap_mim_m3_1
++ w=11.03 l=11.03
+xcf vgp OUTP sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ one unit
+xcn vgn bpn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+.ends sc_network
+.subckt half a g b
+xm1 a g b b sky130_fd_pr__nfet_01v8 w=15 l=1
+xm2 a b g b sky130_fd_pr__nfet_01v8 w=15 l=1
+.ends
+.subckt ota VDD VSS vgp vgn OUTP OUTN
+xstage VDD vgp VSS half
+.ends ota
+"""
+
+
+def test_capacitors_and_input_devices_are_found():
+    sampling, feedback = spice.capacitor_units(NETWORK)
+    assert sampling == [(11.03, 11.03)] * 2
+    assert feedback == [(11.03, 11.03)]
+    assert spice.gate_devices(NETWORK) == ["xota.xstage.xm1.msky130_fd_pr__nfet_01v8"]
+
+
+def test_given_cells_are_not_defined_twice(tmp_path):
+    (tmp_path / "child.spice").write_text(".subckt ota a\nr1 a 0 1\n.ends ota\n.subckt sc_network a\nr1 a 0 1\n.ends\n")
+    (tmp_path / "top.spice").write_text(".include child.spice\n.subckt boundswing a\nxota a ota\n.ends boundswing\n")
+    rest = spice.other_cells(tmp_path / "top.spice", ".subckt OTA a\nr2 a 0 2\n.ends\n")
+    assert set(spice.subcircuits(rest)) == {"sc_network", "boundswing"}
