@@ -227,12 +227,37 @@ def phase_margin(frequency, gain):
     return float(180 + degrees)
 
 
-def stability_figures(path):
+def step_phase_margin(time, response, start):
+    """Phase margin of a two-pole loop whose step response after start has this overshoot."""
+    after = time >= start
+    if after.sum() < 10:
+        raise MeasureError("no step response after the step")
+    step = response[after] - response[after][0]
+    final = step[-1]
+    if abs(final) < 1e-9:
+        raise MeasureError("the step response has no final value")
+    overshoot = max(float(np.max(step / final)) - 1, 0.0)
+    if overshoot < 1e-4:
+        damping = 1.0
+    else:
+        logarithm = math.log(overshoot)
+        damping = -logarithm / math.sqrt(math.pi ** 2 + logarithm ** 2)
+    # Phase margin of the open loop whose closed loop has this damping
+    return math.degrees(math.atan(2 * damping / math.sqrt(math.sqrt(1 + 4 * damping ** 4)
+                                                         - 2 * damping ** 2)))
+
+
+def stability_figures(path, step_path=None):
     """Phase margins of the differential and both common-mode loops."""
     frequency, gains = read_loop_gains(path, ["t_dm", "t_cm1", "t_cm2"])
-    return {"pm_dm_deg": phase_margin(frequency, gains["t_dm"]),
-            "pm_cm1_deg": phase_margin(frequency, gains["t_cm1"]),
-            "pm_cm2_deg": phase_margin(frequency, gains["t_cm2"])}
+    figures = {"pm_dm_deg": phase_margin(frequency, gains["t_dm"]),
+               "pm_cm1_deg": phase_margin(frequency, gains["t_cm1"]),
+               "pm_cm2_deg": phase_margin(frequency, gains["t_cm2"])}
+    if step_path is not None:
+        waves = read_waveforms(step_path, ["v(outp)", "v(outn)"])
+        figures["pm_dm_step_deg"] = step_phase_margin(
+            waves["time"], waves["v(outp)"] - waves["v(outn)"], 100e-9)
+    return figures
 
 
 def sleep_figures(waves, vdd, settle_after=20e-6):
@@ -297,7 +322,7 @@ def main(argv):
     if bench == "stability":
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         try:
-            figures = stability_figures(folder / "stability.dat")
+            figures = stability_figures(folder / "stability.dat", folder / "step.dat")
         except MeasureError as error:
             print(f"measure: stability: {error}", file=sys.stderr)
             return 1

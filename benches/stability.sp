@@ -37,10 +37,10 @@ xdac_n DACN 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 * Differential loop break between the OTA outputs and Cf
 vy_p OUTP jp 0
-vx_p jp fbp dc 0 ac 0
+vx_p jp fbp dc 0 ac 0 pulse(0 0 100n 1n 1n 1 2)
 ix_p 0 jp dc 0 ac 0
 vy_n OUTN jn 0
-vx_n jn fbn dc 0 ac 0
+vx_n jn fbn dc 0 ac 0 pulse(0 0 100n 1n 1n 1 2)
 ix_n 0 jn dc 0 ac 0
 
 * Common-mode loop breaks between each sense node and the gates it drives
@@ -103,10 +103,15 @@ alter rt_gnp = 1e10
 alter rt_gnn = 1e10
 
 * Tie each capacitor-held node to its transient value
-* A 10 Gohm tie moves its node by the leakage on it (1 pA is 10 mV), and the common-mode
-* paths are open at DC, so each tie voltage is corrected until its node sits at the
-* transient value.
+* A 10 Gohm tie moves its node by the leakage on it (1 pA is 10 mV), so each tie voltage
+* is corrected until its node sits at the transient value. The two control nodes are
+* bisected instead, c1 on the vo1 common mode and c2 on the output common mode. The
+* transient's output common mode still drifts by about 0.2 mV/us in hold, and its current
+* through Cc moves vo1 by tens of mV against the stage's DC output resistance. A shift of
+* microvolts on c1 stands for that current, and the comparison below includes it.
 setplot const
+let vo1cm_t = (tran1.vo1p_t + tran1.vo1n_t) / 2
+let outcm_t = (tran1.outp_t + tran1.outn_t) / 2
 let target = vector(8)
 let target[0] = tran1.vgp_t
 let target[1] = tran1.vgn_t
@@ -118,12 +123,21 @@ let target[6] = tran1.gnp_t
 let target[7] = tran1.gnn_t
 let tie = target
 let node = target
+let lo = vector(2)
+let hi = vector(2)
+let lo[0] = tran1.c1_t - 0.2
+let hi[0] = tran1.c1_t + 0.2
+let lo[1] = tran1.c2_t - 0.2
+let hi[1] = tran1.c2_t + 0.2
+let error_cm = vector(2)
 let op_error_mv = -1
 let step = 0
-echo "stability: correcting the ties for leakage"
-while step < 6
+echo "stability: searching the tie voltages"
+while step < 28
   setplot const
   let tie = tie + target - node
+  let tie[2] = (lo[0] + hi[0]) / 2
+  let tie[3] = (lo[1] + hi[1]) / 2
   let tie0 = tie[0]
   let tie1 = tie[1]
   let tie2 = tie[2]
@@ -149,10 +163,25 @@ while step < 6
   let const.node[5] = v(xota.gpn)
   let const.node[6] = v(xota.gnp)
   let const.node[7] = v(xota.gnn)
+  let const.error_cm[0] = (v(xota.vo1p) + v(xota.vo1n)) / 2 - const.vo1cm_t
+  let const.error_cm[1] = (v(OUTP) + v(OUTN)) / 2 - const.outcm_t
   destroy
+  setplot const
+
+  * A higher c1 starves the PMOS loads and a higher c2 strengthens the output NMOS, so
+  * both common modes fall as their control node rises.
+  if error_cm[0] > 0
+    let lo[0] = tie[2]
+  else
+    let hi[0] = tie[2]
+  end
+  if error_cm[1] > 0
+    let lo[1] = tie[3]
+  else
+    let hi[1] = tie[3]
+  end
   let step = step + 1
 end
-print const.tie - const.target
 
 * Compare the operating point with the transient
 op
@@ -223,6 +252,15 @@ let t_cm2 = (ac5.tv_cm2 * ac6.ti_cm2 - 1) / (ac5.tv_cm2 + ac6.ti_cm2 + 2)
 set wr_singlescale
 set wr_vecnames
 wrdata stability.dat t_dm t_cm1 t_cm2
+
+* Step the differential break by 1 mV in hold, before the first clock edge at 1 us
+echo "stability: small step in hold"
+alter @ix_2[acmag] = 0
+alter @vx_p[pulse] = [ 0 0.5m 100n 1n 1n 1 2 ]
+alter @vx_n[pulse] = [ 0 -0.5m 100n 1n 1n 1 2 ]
+save v(OUTP) v(OUTN)
+tran 0.2n 700n
+wrdata step.dat v(OUTP) v(OUTN)
 echo "op_error_mv = $&const.op_error_mv"
 .endc
 .end

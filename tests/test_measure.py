@@ -254,3 +254,30 @@ def test_loop_gain_file_needs_its_columns(tmp_path):
     path.write_text("frequency t_dm t_dm\n1e3 1 0\n2e3 0.5 0\n")
     with pytest.raises(measure.MeasureError):
         measure.read_loop_gains(path, ["t_dm", "t_cm1", "t_cm2"])
+
+
+def second_order_step(damping, time):
+    natural = 2 * np.pi * 10e6
+    damped = natural * np.sqrt(1 - damping ** 2)
+    phase = np.arccos(damping)
+    return 1 - np.exp(-damping * natural * time) * np.sin(damped * time + phase) / np.sqrt(1 - damping ** 2)
+
+
+def test_step_phase_margin_follows_the_overshoot():
+    time = np.linspace(0, 2e-6, 20001)
+    start = 100e-9
+    shifted = np.clip(time - start, 0, None)
+    # Damping 0.6 belongs to about 59 degrees, 0.3 to about 33 degrees
+    moderate = measure.step_phase_margin(time, 1e-3 * second_order_step(0.6, shifted), start)
+    light = measure.step_phase_margin(time, 1e-3 * second_order_step(0.3, shifted), start)
+    assert moderate == pytest.approx(59.2, abs=1.0)
+    assert light == pytest.approx(33.3, abs=1.0)
+    # A falling step reads the same margin
+    assert measure.step_phase_margin(time, -1e-3 * second_order_step(0.6, shifted), start) \
+        == pytest.approx(moderate, abs=0.01)
+
+
+def test_step_phase_margin_needs_a_response():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.step_phase_margin(time, np.zeros_like(time), 100e-9)
