@@ -9,7 +9,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all venv sequencer netlists typ corners wake check test logic pending
+.PHONY: all venv sequencer netlists typ corners wake crossings check test logic pending
 
 all: netlists
 
@@ -57,6 +57,18 @@ wake: netlists $(PYTHON)
 		echo "wake: $$corner"; \
 		signoff sim $(CONFIG) wake --corner $$corner || exit 1; \
 	done
+
+# Runs outside CI at the crossings of the specification's ranges
+# The settle bench at ss_cold with the input common mode 50 mV off VCM, then at 85 C with
+# the slow process, and at 1.62 V and 85 C with the fast one.
+crossings: netlists $(PYTHON)
+	mkdir -p build/crossings
+	signoff sim $(CONFIG) settle --corner ss_cold --at input_cm=0.85,0.95 --out build/crossings/input_cm \
+		| tee build/crossings/input_cm.log
+	signoff sim $(CONFIG) settle --corner ss_cold --at temp=85 --out build/crossings/slow_hot \
+		| tee build/crossings/slow_hot.log
+	signoff sim $(CONFIG) settle --corner ff_hot --at vdd=1.62 --out build/crossings/fast_low \
+		| tee build/crossings/fast_low.log
 
 # Logic bench in Icarus
 logic: sequencer

@@ -8,9 +8,12 @@ rvcm vcm_src VCM 100
 vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n 0.998u 2u)
 rclk clk_src CLK 1k
 vpd PD 0 0
-vforce force_src 0 0
+* Force and preset as the sequencer drives them, so the loops start from their preset
+* force rises only after t = 0, because every operating point below takes the sources'
+* values at t = 0 and must find the hold state.
+vforce force_src 0 pulse(0 {vdd} 1n 2n 2n 5u 1)
 rforce force_src force 1k
-vpreset preset_src 0 pwl(0 0 1.1u 0 1.102u {vdd} 1.9u {vdd} 1.902u 0)
+vpreset preset_src 0 pwl(0 0 3.002u 0 3.004u {vdd} 5.002u {vdd} 5.004u 0)
 rpreset preset_src preset 1k
 vin_p inp_src 0 0.9
 vin_n inn_src 0 0.9
@@ -75,7 +78,7 @@ set num_threads=1
 save v(OUTP) v(OUTN) v(xota.vo1p) v(xota.vo1n) v(vgp) v(vgn) v(c1g) v(c2g) v(xota.gpp) v(xota.gpn)
 + v(xota.gnp) v(xota.gnn)
 
-* Run the switched circuit into its seventh hold
+* Run the switched circuit through the forced reset into its fifth hold
 echo "stability: switched transient"
 tran 1n 14.8u 0 5n
 
@@ -104,8 +107,9 @@ alter rt_gnn = 1e10
 
 * Tie each capacitor-held node to its transient value
 * A 10 Gohm tie moves its node by the leakage on it (1 pA is 10 mV), so each tie voltage
-* is corrected until its node sits at the transient value. The two control nodes are
-* bisected instead, c1 on the vo1 common mode and c2 on the output common mode. The
+* is corrected until its node sits at the transient value. After four such steps the two
+* control nodes are bisected instead, c1 on the vo1 common mode and c2 on the output
+* common mode. The
 * transient's output common mode still drifts by about 0.2 mV/us in hold, and its current
 * through Cc moves vo1 by tens of mV against the stage's DC output resistance. A shift of
 * microvolts on c1 stands for that current, and the comparison below includes it.
@@ -125,19 +129,25 @@ let tie = target
 let node = target
 let lo = vector(2)
 let hi = vector(2)
-let lo[0] = tran1.c1_t - 0.2
-let hi[0] = tran1.c1_t + 0.2
-let lo[1] = tran1.c2_t - 0.2
-let hi[1] = tran1.c2_t + 0.2
 let error_cm = vector(2)
 let op_error_mv = -1
 let step = 0
 echo "stability: searching the tie voltages"
-while step < 28
+while step < 32
   setplot const
   let tie = tie + target - node
-  let tie[2] = (lo[0] + hi[0]) / 2
-  let tie[3] = (lo[1] + hi[1]) / 2
+
+  * Bracket both control nodes once the leakage corrections have settled
+  if step = 4
+    let lo[0] = tie[2] - 0.05
+    let hi[0] = tie[2] + 0.05
+    let lo[1] = tie[3] - 0.05
+    let hi[1] = tie[3] + 0.05
+  end
+  if step > 3
+    let tie[2] = (lo[0] + hi[0]) / 2
+    let tie[3] = (lo[1] + hi[1]) / 2
+  end
   let tie0 = tie[0]
   let tie1 = tie[1]
   let tie2 = tie[2]
@@ -170,15 +180,17 @@ while step < 28
 
   * A higher c1 starves the PMOS loads and a higher c2 strengthens the output NMOS, so
   * both common modes fall as their control node rises.
-  if error_cm[0] > 0
-    let lo[0] = tie[2]
-  else
-    let hi[0] = tie[2]
-  end
-  if error_cm[1] > 0
-    let lo[1] = tie[3]
-  else
-    let hi[1] = tie[3]
+  if step > 3
+    if error_cm[0] > 0
+      let lo[0] = tie[2]
+    else
+      let hi[0] = tie[2]
+    end
+    if error_cm[1] > 0
+      let lo[1] = tie[3]
+    else
+      let hi[1] = tie[3]
+    end
   end
   let step = step + 1
 end
@@ -253,9 +265,11 @@ set wr_singlescale
 set wr_vecnames
 wrdata stability.dat t_dm t_cm1 t_cm2
 
-* Step the differential break by 1 mV in hold, before the first clock edge at 1 us
+* Step the differential break by 1 mV in hold, before the first clock edge at 1 us and
+* with force held low
 echo "stability: small step in hold"
 alter @ix_2[acmag] = 0
+alter @vforce[pulse] = [ 0 0 1n 2n 2n 5u 1 ]
 alter @vx_p[pulse] = [ 0 0.5m 100n 1n 1n 1 2 ]
 alter @vx_n[pulse] = [ 0 -0.5m 100n 1n 1n 1 2 ]
 save v(OUTP) v(OUTN)

@@ -105,6 +105,29 @@ Whole circuit
        flip-flops missed or added clock edges. Runs at 0.5 ns steps counted
        right.
      - Every run uses ``trtol=1``, set once in the sign-off configuration.
+   * - First hold after READY 52 mV off in common mode at ss_cold, and
+       33.6 mV under mismatch at tt
+     - During the forced reset the common-mode loops cannot settle, so vo1
+       and the outputs sat near the rails. When preset ended the sense
+       capacitors met those nodes, both control nodes were driven below VSS,
+       and the recovery kicked vbp2, vbn2 and vcmfb2_ref just as the level
+       shifts were refreshed.
+     - While pre is high, vo1 and the outputs are clamped to VCM. pre is now
+       high through the whole forced reset (preset or force), so no node moves
+       at either edge of preset.
+   * - Held output 0.66% large at ss_cold
+     - The vo1 short (pfet 16/0.15) measured about 100 kΩ at 0.9 V at
+       ss_cold, so the stage kept some gain during reset and left 0.9 mV on the
+       outputs when the top plates opened.
+     - The short's PMOS is 112/0.15 (22 kΩ). A wider NMOS instead shifted the
+       ff_hot common mode through its channel charge.
+   * - Stability bench: operating point 105 mV from the transient at ss_cold
+     - The first operating point of the tie search sat on another solution,
+       which set the bisection bracket wrongly.
+     - Four leakage corrections run before the control nodes are bisected.
+   * - Stability bench: the operating point came out in the forced reset
+     - Every operating point takes the sources at t = 0, where force was high.
+     - force rises 1 ns after t = 0, and is held low for the small step.
    * - Output common mode near 0.1 V with the first bias reference
      - The reference was drawn to the provisional bias definitions, and the
        OTA's final loads and cascodes need other levels.

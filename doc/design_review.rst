@@ -23,14 +23,16 @@ by ``make check``.
      - serious
      - Input and p2 switches bootstrap their NMOS gate to hold Vgs at VDD.
        Other switches are TGs sized for their RC at ss_cold.
-     - ``benches/sc_switch_res.sp`` at ss_cold over 0.75 to 1.05 V (outside
-       CI), and the settle_time row at every corner.
+     - The switches bench over 0.75 to 1.05 V at every corner (rows p2_switch
+       and input_switch, 5 kΩ), and the settle_time row.
    * - Common-mode loops not converged at the first hold after wake
      - Each refresh removes only C1/(C1 + C2) of the error, so two or three
        refreshes from the power-down state leave 0.1 to 0.3 V.
      - serious
      - The sequencer raises preset in the last forced period. It places every
        C2 at its final charge and holds each control node at its reference.
+       vo1 and the outputs are clamped to VCM through the whole forced reset,
+       so the loops leave it at their final state.
      - The wake bench at every corner, from outputs at 0 V and at VDD.
    * - Output common mode assumed loop gain that the loop lacks
      - The switched-capacitor loop leaves the output common mode off by the
@@ -47,8 +49,9 @@ by ``make check``.
      - serious
      - The stability deck runs the switched circuit to steady state first and
        ties each such node to its transient value through 10 GΩ.
-     - The stability bench's own operating-point check and its three
-       phase-margin rows.
+     - The stability bench's own operating-point check
+       (stability_operating_point, 5 mV), its three phase-margin rows and the
+       small-step cross-check (phase_margin_step).
    * - Start-up branch conducts through power-down
      - The injector sees a core with no current during all of power-down and
        pushes into a clamped line, tens of µA at ff_hot.
@@ -68,7 +71,7 @@ by ``make check``.
      - minor
      - vo1 sits at 0.9 V now that both output gates are level-shifted.
      - Runs outside CI at ss_cold with the input common mode at 0.85 and
-       0.95 V.
+       0.95 V. Not run yet, so the item stands in the open list.
    * - CI time
      - 30 cold-started whole-circuit samples at 3 minutes each take
        90 core-minutes.

@@ -8,9 +8,10 @@
 + p1 p1_b q1 q1_b q2 q2_b pre pre_b pd pd_b
 
 * stages
-xstage1 VDD VSS vgp vgn vo1p vo1n vbn vcasn vcasp vbp vctl1 p1 p1_b pd_b ota_stage1
+xstage1 VDD VSS vgp vgn vo1p vo1n vbn vcasn vcasp vbp vctl1 p1 p1_b pd_b VCM pre pre_b
++ ota_stage1
 xstage2 VDD VSS vo1p vo1n gpp gpn gnp gnn ccp ccn OUTP OUTN vbp2 vbn2 vctl2 p1 p1_b pd pd_b
-+ ota_stage2
++ VCM pre pre_b ota_stage2
 
 * common-mode loops
 xcmfb1 VDD VSS vo1p vo1n vctl1 VCM vcmfb1_ref q1 q1_b q2 q2_b pre pre_b cmfb_sc

@@ -1,6 +1,6 @@
 * OTA first stage
 
-.subckt ota_stage1 VDD VSS vgp vgn vo1p vo1n vbn vcasn vcasp vbp vctl1 p1 p1_b pd_b
+.subckt ota_stage1 VDD VSS vgp vgn vo1p vo1n vbn vcasn vcasp vbp vctl1 p1 p1_b pd_b VCM pre pre_b
 
 * tail, two equal halves of 10 uA
 * Width keeps Vdsat near 80 mV, because the pair's sources sit at about 0.2 V (0.17 V at ss_cold).
@@ -31,10 +31,24 @@ xmlbn yn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd
 xmlcn yn vctl1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * output short during reset
-* Sized for about 100 ns on Cc at ss_cold, where a TG at 0.9 V is weak. Any residue
-* left at the end of reset adds straight to the held output.
+* At ss_cold the nfet conducts only below 0.87 V and the pfet only above 0.92 V, so the first
+* cut's 8/16 measured 100 kohm at 0.9 V and left stage 1 a gain of about 16 in reset. Through Cf
+* and the weak vbn2 refresh that gain stretched the reset into a 300 ns tail and put 5 mV on the
+* next held output. The pfet is widened to 112 (22 kohm, 0.3 mV left). A wider nfet would
+* serve as well at ss_cold, but its charge at the end of reset shifts the output common mode
+* at ff_hot by about 0.1 mV per um.
 xmsn vo1p p1 vo1n VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xmsp vo1p p1_b vo1n VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xmsp vo1p p1_b vo1n VDD sky130_fd_pr__pfet_01v8 w=112 l=0.15 as=32.48 ad=32.48 ps=224.58 pd=224.58
+
+* outputs to VCM during preset
+* Preset holds the control node at its reference, so the stage has no common-mode control and
+* vo1 drifts to a rail. Clamping it lets the sense capacitors close onto 0.9 V, with no step
+* to throw the control node past a rail or kick the level-shift lines. At 8/16 the clamp holds
+* vo1 within 3 mV of VCM at ss_cold and reaches it from a rail in a few ns at tt.
+xmkpn vo1p pre VCM VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmkpp vo1p pre_b VCM VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xmknn vo1n pre VCM VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmknp vo1n pre_b VCM VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
 * CM control off in power-down
 xmpd vctl1 pd_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42

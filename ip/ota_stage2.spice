@@ -1,6 +1,7 @@
 * OTA second stage, class AB
 
 .subckt ota_stage2 VDD VSS vo1p vo1n gpp gpn gnp gnn ccp ccn OUTP OUTN vbp2 vbn2 vctl2 p1 p1_b pd pd_b
++ VCM pre pre_b
 
 * output devices, 25 uA a side
 * The NMOS is split in two equal halves, one on the level-shifted vo1 and one on vctl2.
@@ -28,6 +29,14 @@ xrnn2 gnn p1_b vbn2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps
 * output short during reset, sized like the vo1 short
 xmsn OUTP p1 OUTN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xmsp OUTP p1_b OUTN VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+
+* outputs to VCM during preset, like vo1
+* 8/16 as on vo1. At ss_cold the outputs end preset up to 25 mV above VCM while the SAR's
+* DAC returns its charge, which leaves the first hold within 1 mV.
+xmkpn OUTP pre VCM VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmkpp OUTP pre_b VCM VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xmknn OUTN pre VCM VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmknp OUTN pre_b VCM VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
 * output devices off in power-down
 * The level-shifted gates float on Cbp and Cbn, so each one is pulled to its off rail.

@@ -100,8 +100,13 @@ xpd2 pd_n pd_p VDD VSS phase_gen_inv wn=0.5 wp=1.25
 xpdd pd_n pd_buf VDD VSS phase_gen_inv wn=1 wp=2.5
 xpdbd pd_p pd_b VDD VSS phase_gen_inv wn=1 wp=2.5
 
-* buffer preset
-xpr1 preset pre_n VDD VSS phase_gen_inv wn=0.5 wp=1.25
+* buffer preset, held through the whole forced reset
+* pre also follows force, so the OTA sits in its preset state from power-down on and every
+* common-mode node reaches the last forced period already at its final charge. A preset that
+* starts from unregulated outputs moves vo1 by up to 0.9 V and kicks the bias lines through
+* the level-shift refresh, and they take longer than a fast preset to recover. The NOR is
+* sized like xpo.
+xpr1 preset force pre_n VDD VSS phase_gen_nor2 wn=0.5 wp=2
 xpr2 pre_n pre_p VDD VSS phase_gen_inv wn=0.5 wp=1.25
 xprd pre_n pre VDD VSS phase_gen_inv wn=1 wp=2.5
 xprbd pre_p pre_b VDD VSS phase_gen_inv wn=1 wp=2.5

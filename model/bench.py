@@ -18,8 +18,9 @@ from model import stage as model  # noqa: E402
 TOP = ROOT / "ip" / "boundswing.spice"
 FIXTURE = ROOT / "benches" / "fixture.spice"
 
-# Holds of the block run: a small step, full-scale steps both ways, then the DAC's kick alone
-BLOCK_LEVELS = (0.005, 0.2, -0.2, 0.0)
+# Holds of the block run: a small step, full-scale steps both ways, half-scale steps that part the
+# input from the previous output, then the DAC's kick alone, whose end gives the ties
+BLOCK_LEVELS = (0.005, 0.2, -0.2, 0.1, -0.1, 0.0)
 
 # Holds of the whole circuit; the first one only loads the DAC and is not compared
 WHOLE_LEVELS = (0.0, 0.2, -0.15, 0.075, -0.2)
@@ -54,11 +55,11 @@ def environment():
 
 # Block run in hold
 
-def block_run(corner, folder, top_text):
+def block_run(corner, folder, top_text, fixture_text):
     holds = decks.hold_schedule(BLOCK_LEVELS, FIRST_HOLD)
     stop = holds.falls[-1] + decks.PERIOD / 2
     report(f"block run: {len(holds.falls)} holds to {stop * 1e6:g} us")
-    spice.run(decks.hold_deck(corner["SIGNOFF_HEADER"], corner["netlists"], top_text, holds, stop), "hold", folder)
+    spice.run(decks.hold_deck(corner["SIGNOFF_HEADER"], corner["netlists"], top_text, fixture_text, holds, stop), "hold", folder)
     columns = spice.read_table(folder / "hold.dat", ["time", "v(dacp)", "v(dacn)", "v(inp)", "v(inn)"]
                                + [f"v({node})" for node in decks.WATCHED])
     check_inputs(columns, holds, "block run")
@@ -126,10 +127,10 @@ def check_operating_point(operating, values, name, limit=5e-3):
                                    f"the transient {held:.4f} V")
 
 
-def noise_run(corner, folder, top_text, values, following):
+def noise_run(corner, folder, top_text, fixture_text, values, following):
     report("noise: .noise of the hold state, an estimate")
-    text = spice.run(decks.noise_deck(corner["SIGNOFF_HEADER"], corner["netlists"], top_text, values,
-                                      following), "noise", folder, minutes=2)
+    text = spice.run(decks.noise_deck(corner["SIGNOFF_HEADER"], corner["netlists"], top_text, fixture_text,
+                                      values, following), "noise", folder, minutes=2)
     found = spice.read_values(text)
     check_operating_point(spice.need(found, ["op_outp", "op_outn"], "noise"), values, "noise")
     (total,) = spice.need(found, ["onoise_total"], "noise")
@@ -166,18 +167,19 @@ def build_stage(corner, folder):
     # Find the capacitors and the OTA's input devices
     netlist = gather_cells(corner, folder)
     top_text = spice.top_level(TOP)
+    fixture_text = FIXTURE.read_text()
     sampling, feedback = spice.capacitor_units(netlist)
     units = sorted(set(sampling + feedback))
     devices = spice.gate_devices(netlist)
 
     # Simulate the blocks at this corner
-    holds, columns = block_run(corner, folder, top_text)
+    holds, columns = block_run(corner, folder, top_text, fixture_text)
     values, following = tie_values(columns, holds)
     report(f"level-shift dividers {following['p']:.3f} (PMOS) and {following['n']:.3f} (NMOS)")
     transfer, cin, unit = transfer_run(corner, folder, top_text, values, following, devices, units)
     cs = sum(unit[size] for size in sampling)
     cf = sum(unit[size] for size in feedback)
-    output_noise = noise_run(corner, folder, top_text, values, following)
+    output_noise = noise_run(corner, folder, top_text, fixture_text, values, following)
 
     # Fit the settling and the output common mode
     base = model.Stage(cs=cs, cf=cf, cin=cin, transfer=transfer, temperature=float(corner["SIGNOFF_TEMP"]),
@@ -188,12 +190,19 @@ def build_stage(corner, folder):
     ends = np.array([record["target"] for record in records])
     cm = np.array([figures.value_at(columns["time"], (columns["v(outp)"] + columns["v(outn)"]) / 2, end)
                    for end in holds.ends()])
-    stage = dataclasses.replace(base, **settling, common_mode=fit.fit_common_mode(ends, cm, decks.VCM),
+
+    # Fit what the reset leaves of the previous sample
+    previous = np.array([record["previous"] for record in records])
+    errors = ends - model.settled_output(base, holds.levels)
+    memory, memory_residual = fit.fit_memory(holds.levels, previous, errors)
+    stage = dataclasses.replace(base, **settling, memory=memory, common_mode=fit.fit_common_mode(ends, cm, decks.VCM),
                                 ota_noise=output_noise / base.ideal_gain)
 
     report(f"Cs {cs * 1e12:.4f} pF, Cf {cf * 1e12:.4f} pF, Cin {cin * 1e15:.1f} fF")
     report("output common mode {:+.2f}, {:+.2f} and {:+.2f} mV from VCM at 0, +0.8 and -0.8 V".format(
         *(1e3 * model.common_mode_error(stage, [0.0, 0.8, -0.8]))))
+    report(f"reset memory {memory[0] * 1e3:+.3f} mV/V of input and {memory[1] * 1e3:+.3f} mV/V of the previous output, "
+           f"fitted within {memory_residual * 1e3:.3f} mV")
     gains = model.open_loop_gain(stage, [0.0, 0.6, -0.6])
     report("OTA gain {:.1f} dB at 0 V, {:.1f} and {:.1f} dB at +0.6 and -0.6 V".format(*(20 * np.log10(gains))))
     report(f"settling from {stage.start * 1e9:.1f} ns, {stage.omega / 2 / np.pi / 1e6:.1f} MHz, zeta {stage.zeta:.2f}, "

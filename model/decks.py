@@ -66,18 +66,6 @@ def dac_sources(static=False):
             f"vdac_off dac_off 0 pulse({{vdd}} 0 {start:g} {EDGE:g} {EDGE:g} {width:g} {PERIOD:g})"]
 
 
-# SAR switch sized like the SAR's own, 1 pF capacitor DAC behind it
-DAC_LOAD = """rdac_on dac_on dac_gate 1k
-rdac_off dac_off dac_gate_b 1k
-xsw_pn OUTP dac_gate DACP 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsw_pp OUTP dac_gate_b DACP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsw_nn OUTN dac_gate DACN 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsw_np OUTN dac_gate_b DACN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xdac_p DACP 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-xdac_n DACN 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-"""
-
-
 def without_sequencer(top_text):
     """Cards of the top level with its sequencer taken out and VSS written as node 0."""
     lines = []
@@ -91,20 +79,19 @@ def without_sequencer(top_text):
     return lines
 
 
-def block_circuit(top_text, static=False, holds=None):
-    """Pins, the top level without its sequencer, and the DAC load.
+def without_dut(fixture_text):
+    """Cards of the bench fixture (supply, pin impedances, SAR switch and DAC) without its boundswing."""
+    return [card for card in spice.cards(fixture_text)
+            if not (card.lower().startswith("x") and spice.instance(card.lower())[2] == "boundswing")]
+
+
+def block_circuit(top_text, fixture_text, static=False, holds=None):
+    """The fixture with the top level in place of its DUT, less the sequencer.
 
     Sources take the sequencer's place. As after a wake, force holds the reset phase until the
     third rising CLK edge, and preset is high from the second rising edge to the third.
     """
-    lines = ["* supply, reference and pins",
-             "vdd VDD 0 {vdd}",
-             f"vcm_src vcm_src 0 {VCM}",
-             "rvcm vcm_src VCM 100",
-             "vpd pd_src 0 0",
-             "rpd pd_src PD 1k",
-             clock_source(static),
-             "rclk clk_src CLK 1k"]
+    lines = ["* pins", "vpd pd_src 0 0", clock_source(static)]
     if static:
         lines += ["vforce force_src 0 0", "vpreset preset_src 0 0",
                   f"vin_p inp_src 0 {VCM}", f"vin_n inn_src 0 {VCM}"]
@@ -114,10 +101,9 @@ def block_circuit(top_text, static=False, holds=None):
                   f"vpreset preset_src 0 pwl(0 0 {second:g} 0 {second + EDGE:g} {{vdd}} {third:g} {{vdd}} "
                   f"{third + EDGE:g} 0)",
                   *input_sources(holds)]
-    lines += ["rforce force_src force 1k", "rpreset preset_src preset 1k",
-              "rinp inp_src INP 1k", "rinn inn_src INN 1k", "",
-              "* the top level without its sequencer", *without_sequencer(top_text), "",
-              "* SAR switch and DAC", *dac_sources(static), DAC_LOAD]
+    lines += ["rforce force_src force 1k", "rpreset preset_src preset 1k", *dac_sources(static), "",
+              "* fixture", *without_dut(fixture_text), "",
+              "* the top level without its sequencer", *without_sequencer(top_text)]
     return "\n".join(lines) + "\n"
 
 
@@ -125,12 +111,12 @@ def includes(header, netlists):
     return "".join(f'.include "{path}"\n' for path in [header, *netlists])
 
 
-def hold_deck(header, netlist, top_text, holds, stop):
+def hold_deck(header, netlist, top_text, fixture_text, holds, stop):
     """Switched transient of the stage without its sequencer, written to hold.dat."""
     vectors = " ".join(f"v({node})" for node in ["clk", "inp", "inn", "dacp", "dacn", *WATCHED])
     return f"""boundswing model, block run in hold
 {includes(header, netlist)}
-{block_circuit(top_text, holds=holds)}
+{block_circuit(top_text, fixture_text, holds=holds)}
 .control
 set num_threads=1
 save {vectors}
@@ -237,14 +223,14 @@ ac lin 1 1meg 1meg
 """
 
 
-def noise_deck(header, netlist, top_text, values, following, start=100, stop=1e10):
+def noise_deck(header, netlist, top_text, fixture_text, values, following, start=100, stop=1e10):
     """Noise on the DAC in the hold state, integrated from START to STOP Hz.
 
     The DAC is the node that the SAR samples, so its switch limits the band and adds its own noise.
     """
     return f"""boundswing model, OTA noise in hold
 {includes(header, netlist)}
-{block_circuit(top_text, static=True)}
+{block_circuit(top_text, fixture_text, static=True)}
 * ties
 {tie_lines(values, following)}
 .control

@@ -56,6 +56,21 @@ def divider(gates, drains):
     return ratio
 
 
+# Memory of the previous sample
+
+def fit_memory(inputs, previous, errors, tolerance=5e-3):
+    """Held error per volt of input and of the previous held output, by least squares over the holds."""
+    inputs, previous, errors = (np.asarray(values, dtype=float) for values in (inputs, previous, errors))
+    drive = np.column_stack((inputs, previous))
+    if inputs.size < 3 or np.linalg.matrix_rank(drive) < 2:
+        raise FitError("the holds do not separate the input from the previous output")
+    memory, *_ = np.linalg.lstsq(drive, errors, rcond=None)
+    residual = float(np.max(np.abs(drive @ memory - errors)))
+    if residual > tolerance:
+        raise FitError(f"the held error is not linear in the input and the previous output ({residual * 1e3:.2f} mV off)")
+    return tuple(map(float, memory)), residual
+
+
 # Output common mode
 
 def fit_common_mode(output, common, vcm=0.9, degree=2):

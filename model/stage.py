@@ -29,6 +29,9 @@ class Stage:
     dac_close: float = 20e-9
     hold_end: float = 990e-9
 
+    # held error from an incomplete reset, per volt of input and of the previous held output
+    memory: tuple = (0.0, 0.0)
+
     # output common mode minus VCM, as sum(c[k] * vout**k)
     common_mode: tuple = (0.0,)
 
@@ -66,15 +69,18 @@ def open_loop_gain(stage, vout):
         return np.where(slope == 0, np.inf, -1 / slope)
 
 
-def settled_output(stage, vin, iterations=30):
+def settled_output(stage, vin, previous=0.0, iterations=30):
     """Output once the hold has settled, from the charge kept on each summing node.
 
-    Cf*vout - Cs*vin = (Cs + Cf + Cin)*vg, with vg the OTA input that holds vout.
+    Cf*(vout - e) - Cs*vin = (Cs + Cf + Cin)*vg, with vg the OTA input that holds vout. The
+    reset leaves the summing nodes and outputs slightly off when the top plates open, which
+    adds e = memory[0]*vin + memory[1]*previous to the held output.
     """
     vin = np.asarray(vin, dtype=float)
-    vout = stage.ideal_gain * vin
+    error = stage.memory[0] * vin + stage.memory[1] * np.asarray(previous, dtype=float)
+    vout = stage.ideal_gain * vin + error
     for _ in range(iterations):
-        residual = stage.cf * vout - stage.cs * vin - stage.total * ota_input(stage, vout)
+        residual = stage.cf * (vout - error) - stage.cs * vin - stage.total * ota_input(stage, vout)
         slope = stage.cf - stage.total * ota_input_slope(stage, vout)
         if np.any(slope <= 0):
             raise ValueError("the OTA transfer gives no stable settled output")
@@ -142,15 +148,14 @@ def hold_waveform(stage, target, previous, times=None):
 def end_of_hold(stage, inputs, previous=0.0, passes=4):
     """Output at the end of each hold for a sequence of inputs, as the SAR samples it.
 
-    The DAC keeps the previous sample, so each hold depends on the one before. The sequence is
-    solved by repeated passes, each using the outputs of the last one as the DAC values.
+    The DAC and the incomplete reset keep the previous sample, so each hold depends on the one
+    before. The sequence is solved by repeated passes, each using the outputs of the last one.
     """
     inputs = np.asarray(inputs, dtype=float)
-    target = settled_output(stage, inputs)
-    outputs = target.copy()
+    outputs = settled_output(stage, inputs)
     for _ in range(passes):
         history = np.concatenate(([previous], outputs[:-1]))
-        outputs = hold_waveform(stage, target, history)
+        outputs = hold_waveform(stage, settled_output(stage, inputs, history), history)
     return outputs
 
 

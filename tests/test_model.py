@@ -42,6 +42,15 @@ def test_noninverting_ota_is_refused():
         model.settled_output(stage, 0.1)
 
 
+def test_reset_memory_carries_the_previous_sample():
+    stage = dataclasses.replace(IDEAL, memory=(2e-3, -5e-3), omega=2 * math.pi * 100e6, slew=1e12)
+    held = model.end_of_hold(stage, [0.2, -0.1, 0.0])
+    first = 0.8 + 2e-3 * 0.2
+    second = -0.4 + 2e-3 * -0.1 - 5e-3 * first
+    third = -5e-3 * second
+    assert held == pytest.approx([first, second, third], abs=1e-9)
+
+
 # Settling
 
 def test_hold_without_dynamics_limits_reaches_the_target():
@@ -170,6 +179,16 @@ def test_transfer_fit_refuses_a_bad_sweep():
         fit.fit_transfer(target, missed, ota_in)
     with pytest.raises(fit.FitError):
         fit.fit_transfer(target / 2, output / 2, ota_in / 2)
+
+
+def test_memory_fit_recovers_both_coefficients():
+    inputs = np.array([0.005, 0.2, -0.2, 0.1, -0.1, 0.0])
+    previous = np.array([0.0, 0.02, 0.8, -0.8, 0.4, -0.4])
+    memory, residual = fit.fit_memory(inputs, previous, 13e-3 * inputs - 4e-3 * previous)
+    assert memory == pytest.approx((13e-3, -4e-3))
+    assert residual < 1e-12
+    with pytest.raises(fit.FitError):
+        fit.fit_memory(inputs, 4 * inputs, inputs * 0)
 
 
 def test_divider_and_common_mode_fits():

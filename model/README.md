@@ -2,9 +2,9 @@
 
 The model predicts the differential output that the SAR samples at the end of each hold. It keeps the charge on each summing node through the hold,
 
-Cf·vout − Cs·vin = (Cs + Cf + Cin)·vg(vout),
+Cf·(vout − e) − Cs·vin = (Cs + Cf + Cin)·vg(vout),
 
-where vg(vout) is the OTA input (vgp − vgn) that holds a settled output vout. A polynomial fit of vg(vout) gives the finite open-loop gain and its compression over the swing. The output reaches that settled value as two poles (natural frequency, damping) with its slope limited to a slew rate, starting when p2 closes. When the SAR switch closes, 22 ns after CLK falls, the DAC pulls the output part of the way toward the previous sample, so the model keeps that sample between holds. The output common mode is a quadratic fit of the held common mode against the differential output.
+where vg(vout) is the OTA input (vgp − vgn) that holds a settled output vout and e is what the reset phase leaves of the last sample. A polynomial fit of vg(vout) gives the finite open-loop gain and its compression over the swing. When the reset phase is too slow to clear the summing nodes and the outputs before the top plates open, the held output carries a small part of the previous one and of the input step, so e is taken as a linear function of the present input and the previous held output, fitted on the block run. The output reaches the settled value as two poles (natural frequency, damping) with its slope limited to a slew rate, starting when p2 closes. When the SAR switch closes, 22 ns after CLK falls, the DAC pulls the output part of the way toward the previous sample, so the model keeps that sample between holds. The output common mode is a quadratic fit of the held common mode against the differential output.
 
 The input-referred noise adds two parts in power:
 
@@ -40,7 +40,7 @@ signoff writes only the bench's own cell (ota) into `$SIGNOFF_NETLIST`. The benc
 
 | Deck | Circuit | Gives |
 |---|---|---|
-| hold.sp | the top level without its sequencer, force and preset from sources as after a wake, the fixture's DAC load | four holds (5 mV, +0.2 V, −0.2 V, 0 V in) for the settling and common-mode fits, and every capacitor-held node for the ties |
+| hold.sp | the top level without its sequencer, force and preset from sources as after a wake, the fixture's DAC load | six holds (5 mV, +0.2, −0.2, +0.1, −0.1 and 0 V in) for the settling, memory and common-mode fits, and every capacitor-held node for the ties |
 | sweep.sp | bias_ref and ota, phase lines at their hold levels | the servo DC sweep of vg(vout) from −0.9 to +0.9 V, Cin from the input pair's gate capacitance, and Cs and Cf from one MIM unit at the corner |
 | noise.sp | as hold.sp, held in hold | the output noise for the estimate |
 | whole.sp | `ip/boundswing.spice` in `benches/fixture.spice` | the held outputs that the model must match |
