@@ -70,15 +70,18 @@ by ``make check``.
        VDD − Vsg the input device and cascode share 0.24 V at ss_cold.
      - minor
      - vo1 sits at 0.9 V now that both output gates are level-shifted.
-     - Runs outside CI at ss_cold with the input common mode at 0.85 and
-       0.95 V. Not run yet, so the item stands in the open list.
+     - ``make crossings`` at ss_cold with the input common mode at 0.85 and
+       0.95 V, recorded in the runs outside CI (13.3 mV of output common-mode
+       error at most, 221 ns of settling).
    * - CI time
      - 30 cold-started whole-circuit samples at 3 minutes each take
        90 core-minutes.
      - minor
      - Mismatch rows run at tt only from a preset state, and no planted fault
        targets a sampled row.
-     - The CI run time recorded in the README.
+     - The CI run time recorded in the README. A sample takes 60 to 100 s,
+       over the 40 s budget, and the whole sign-off run 10 minutes on 8
+       cores.
    * - Offset stretch row does not close at 15 µm²
      - 3.4 mV·µm on 15 µm² gives 5.0 mV at 3σ from the pair alone.
      - minor

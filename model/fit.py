@@ -58,17 +58,19 @@ def divider(gates, drains):
 
 # Memory of the previous sample
 
-def fit_memory(inputs, previous, errors, tolerance=5e-3):
-    """Held error per volt of input and of the previous held output, by least squares over the holds."""
-    inputs, previous, errors = (np.asarray(values, dtype=float) for values in (inputs, previous, errors))
-    drive = np.column_stack((inputs, previous))
-    if inputs.size < 3 or np.linalg.matrix_rank(drive) < 2:
-        raise FitError("the holds do not separate the input from the previous output")
-    memory, *_ = np.linalg.lstsq(drive, errors, rcond=None)
-    residual = float(np.max(np.abs(drive @ memory - errors)))
-    if residual > tolerance:
-        raise FitError(f"the held error is not linear in the input and the previous output ({residual * 1e3:.2f} mV off)")
-    return tuple(map(float, memory)), residual
+def fit_memory(previous, errors):
+    """Held error per volt of the previous held output, by least squares over the holds.
+
+    Only the previous sample is fitted. A held error that follows the present input is a
+    gain error, which the capacitor ratio and the open-loop gain must explain, so it is
+    left in the residual and shows in the agreement with the transistors.
+    """
+    previous, errors = (np.asarray(values, dtype=float) for values in (previous, errors))
+    if previous.size < 3 or np.max(np.abs(previous)) < 1e-3:
+        raise FitError("the holds have no previous output to fit the memory on")
+    slope = float(previous @ errors / (previous @ previous))
+    residual = float(np.max(np.abs(slope * previous - errors)))
+    return (0.0, slope), residual
 
 
 # Output common mode

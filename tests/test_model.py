@@ -181,14 +181,21 @@ def test_transfer_fit_refuses_a_bad_sweep():
         fit.fit_transfer(target / 2, output / 2, ota_in / 2)
 
 
-def test_memory_fit_recovers_both_coefficients():
-    inputs = np.array([0.005, 0.2, -0.2, 0.1, -0.1, 0.0])
+def test_memory_fit_recovers_the_previous_sample():
     previous = np.array([0.0, 0.02, 0.8, -0.8, 0.4, -0.4])
-    memory, residual = fit.fit_memory(inputs, previous, 13e-3 * inputs - 4e-3 * previous)
-    assert memory == pytest.approx((13e-3, -4e-3))
+    memory, residual = fit.fit_memory(previous, -4e-3 * previous)
+    assert memory == pytest.approx((0.0, -4e-3))
     assert residual < 1e-12
     with pytest.raises(fit.FitError):
-        fit.fit_memory(inputs, 4 * inputs, inputs * 0)
+        fit.fit_memory(np.zeros(6), np.zeros(6))
+
+
+def test_memory_fit_leaves_a_gain_error_in_the_residual():
+    # A held error that follows the input is a gain error and must not be absorbed
+    inputs = np.array([0.005, 0.2, -0.2, 0.1, -0.1, 0.0])
+    previous = np.array([0.0, 0.02, 0.8, -0.8, 0.4, -0.4])
+    memory, residual = fit.fit_memory(previous, 4.0 * inputs)
+    assert residual > 0.5
 
 
 def test_divider_and_common_mode_fits():

@@ -37,11 +37,55 @@ Each sample period has two phases. While CLK is high the input is sampled on Cs,
 | READY | output | high once the forced reset after PD release has ended |
 | OUTP, OUTN | output | differential output, common mode 0.9 V, into 1 pF per side behind the SAR's switch; sample it from 20 ns after CLK falls to 10 ns before CLK rises |
 
-After PD is released the sequencer holds the reset phase for two full sample periods and raises READY with the third rising CLK edge. During the last forced period it raises preset, which places every common-mode sense capacitor at its final charge.
+After PD is released the sequencer holds the reset phase for two full sample periods and raises READY with the third rising CLK edge. During the last forced period it raises preset, which places every common-mode sense capacitor at its final charge. Through the whole forced reset the outputs of both OTA stages are clamped to VCM, so the loops leave the reset at their final state.
+
+## Blocks
+
+| Block | File | Design |
+|---|---|---|
+| bias_ref | `ip/bias_ref.spice` | Beta multiplier on res_high_po at about 5 µA a branch, with a start-up branch whose only supply path PD opens. Output lines are copies of the OTA's devices at their own length and width, stacked for current, and the two common-mode references are half-circuit replicas at their real drain voltages. |
+| ota_stage1 | `ip/ota_stage1.spice` | Telescopic cascode with an NMOS input quad (15/1 devices, A B B A), a split 20 µA tail and 5/4 PMOS loads, half of them on the first common-mode loop. |
+| ota_stage2 | `ip/ota_stage2.spice` | Class-AB common-source output on each side. Both output gates follow vo1 through level-shift capacitors refreshed during p1, and half of each output NMOS follows the second common-mode loop. Miller capacitor 0.6 pF with a 3 kΩ res_high_po nulling resistor. |
+| cmfb_sc | `ip/cmfb_sc.spice` | Switched-capacitor common-mode feedback, C2 = 150 fF sensing, C1 = 75 fF refreshed against VCM and the reference, with the preset switches. |
+| ota | `ip/ota.spice` | Both stages, both common-mode loops and the level-shift and Miller capacitors. |
+| sc_network | `ip/sc_network.spice` | Cs of four 0.25 pF MIM units and Cf of one unit on each side. Bootstrapped input and bottom-plate switches, top-plate reset by TGs. |
+| phase_gen | `ip/phase_gen.spice` | Pin buffers and a non-overlapping generator for p1, p1e, p2 and the CLK-following q1 and q2, with force and preset handling. |
+| sequencer | `rtl/sequencer.sv` | Counts rising CLK edges after PD release and drives force, preset and READY. Synthesised to sky130_fd_sc_hd and simulated from the kit's cell netlists. |
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/boundswing.toml` (the run that `make check` makes, on this release's sources) and is of the schematic, because no block is drawn yet. The verdict of that run was SIGNOFF PASS, but the items of `signoff/pending` remain open, among them the drawn and extracted core that the settling row asks for. Model rows are marked as such, and the noise is an estimate.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Swing for ±0.2 V in (function, function_typical) | 784 to 816 mV | 799.99 | 800.29 | 799.97 | schematic |
+| Settling to 0.1% after a 1.6 Vpp step (settle_time) | ≤ 400 ns | 114.8 | 220.7 | 87.1 | schematic |
+| Closed-loop gain error (gain_error) | ≤ 0.5 % | 0.0017 | 0.036 | 0.0042 | schematic |
+| Output common-mode error (output_cm) | ≤ 25 mV | 4.6 | 2.4 | 5.3 | schematic |
+| Active supply current (active_current) | ≤ 170 µA | 100.1 | | | schematic |
+| Power-down current (sleep_current) | ≤ 2 µA | | | 0.0049 | schematic |
+| Wake from PD release (wake_time) | ≤ 10 µs | 7.11 | 7.20 | 7.09 | schematic |
+| First hold after READY, common mode (wake_output_cm) | ≤ 25 mV | 4.6 | 2.3 | 5.4 | schematic |
+| SFDR at 1.2 Vpp (sfdr) | ≥ 66 dB | 142.6 | 140.2 | 139.6 | model |
+| Model against transistors (model_agreement) | ≤ 1.5 mV | 0.004 | 0.19 | 0.017 | model and schematic |
+| Gain error, 30 mismatch samples (gain_error_mismatch) | ≤ 0.5 % | 0.063 worst | | | schematic |
+| Output common mode, 30 mismatch samples (output_cm_mismatch) | ≤ 25 mV | 12.8 worst | | | schematic |
+| Differential phase margin (phase_margin) | ≥ 60° | 71.9 | 80.1 | 77.7 | schematic |
+| Same, from a 1 mV step in hold (phase_margin_step) | ≥ 60° | 71.3 | 73.7 | 74.5 | schematic |
+| First-stage common-mode margin (phase_margin_cm1) | ≥ 45° | 89.0 | 73.7 | 88.7 | schematic |
+| Second-stage common-mode margin (phase_margin_cm2) | ≥ 45° | 117.7 | 100.7 | 117.0 | schematic |
+| Stability deck operating point against its transient | ≤ 5 mV | 0.06 | 0.58 | 1.07 | schematic |
+| Reference current after a slow ramp (startup_ramp) | ≥ 1 µA | 4.95 | 3.43 | 6.97 | schematic |
+| Reference start-up from PD release (startup_time, startup_time_plan) | ≤ 5 µs, ≤ 2 µs | 0.57 | 1.36 | 0.37 | schematic |
+| Bottom-plate and input switch resistance, 0.75 to 1.05 V | ≤ 5 kΩ | 0.47, 0.48 | 0.51, 0.52 | 0.44, 0.44 | schematic |
+| CLK fall to p2 (hold_delay) | ≤ 15 ns | 7.1 | 9.9 | 5.6 | schematic |
+| DAC holds the previous sample (dac_previous) | −808 to −792 mV | −800.9 | −800.8 | −801.3 | schematic |
+| Sequencer bench failures and unknown outputs | 0 | 0, 0 | | | RTL and gate netlist in Icarus |
+| Flow violations, setup and hold slack with 5% derate | 0, ≥ 0 ns | 0, 799.2, 0.234 | | | stock flow, slow and fast Liberty |
+| Input-referred noise (stretch) | ≤ 150 µV | 145.4 | 96.1 | 183.5, missed | model estimate |
+| Input offset at 3σ, 30 samples (stretch) | ≤ 5 mV | 3.52 | | | schematic |
+
+One whole-circuit run at tt (the settle bench, 13.1 µs of transient) takes about 100 s on one core. A mismatch sample of the offset bench takes 60 to 100 s, more than the 40 s that the plan budgets, so its 30 samples take about 5 minutes on 8 cores. The whole `signoff run` took 10 minutes on 8 cores, and `.ci/run` adds the Python environment.
 
 ## Getting started
 
