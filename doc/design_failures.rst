@@ -28,6 +28,14 @@ Bias reference
    * - Start-up branch drew 0.4 µA while the core ran
      - The pull-up had its gate on pd.
      - Its gate now comes from ngate behind the pd switch, at L = 16.
+   * - Common-mode references 160 mV (stage 1) and 76 mV (stage 2) off over
+       gm
+     - The output branches were narrow copies of the OTA's devices at the same
+       current density, and narrow devices in the kit carry more current per
+       µm (a pfet 1.25/4 needs 49 mV less Vsg than a 5/4).
+     - Every copy keeps the OTA device's width and length, and is scaled down
+       in current by devices in series. The replicas now sit within 2.3 mV
+       over gm at every corner.
    * - The start-up bench could not find the release of pd
      - ``.param vdd`` is not visible from the control block.
      - The threshold comes from the final value of v(VDD).

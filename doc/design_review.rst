@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading and hand
+The architecture was reviewed before any circuit was designed, by reading and hand
 calculation. Each finding below names its failing case, the fix that the
 design carries and the test or run that covers it. A run marked "outside CI"
 was made once with the command shown in its results file and is not repeated
@@ -99,7 +99,7 @@ by ``make check``.
 Second review
 -------------
 
-A second reading of the plan and the specification raised two more cases.
+A second reading of the architecture and the specification raised two more cases.
 
 .. list-table::
    :header-rows: 1

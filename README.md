@@ -85,7 +85,7 @@ Every figure below comes from one `signoff run signoff/boundswing.toml` (the run
 | Input-referred noise (stretch) | ≤ 150 µV | 145.4 | 96.1 | 183.5, missed | model estimate |
 | Input offset at 3σ, 30 samples (stretch) | ≤ 5 mV | 3.52 | | | schematic |
 
-One whole-circuit run at tt (the settle bench, 13.1 µs of transient) takes about 100 s on one core. A mismatch sample of the offset bench takes 60 to 100 s, more than the 40 s that the plan budgets, so its 30 samples take about 5 minutes on 8 cores. The whole `signoff run` took 10 minutes on 8 cores, and `.ci/run` adds the Python environment.
+One whole-circuit run at tt (the settle bench, 13.1 µs of transient) takes about 100 s on one core. A mismatch sample of the offset bench takes 60 to 100 s, more than the 40 s budgeted for a sample, so its 30 samples take about 5 minutes on 8 cores. The whole `signoff run` took 10 minutes on 8 cores, and `.ci/run` adds the Python environment.
 
 ## Getting started
 
