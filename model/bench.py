@@ -201,7 +201,7 @@ def build_stage(corner, folder):
     report(f"Cs {cs * 1e12:.4f} pF, Cf {cf * 1e12:.4f} pF, Cin {cin * 1e15:.1f} fF")
     report("output common mode {:+.2f}, {:+.2f} and {:+.2f} mV from VCM at 0, +0.8 and -0.8 V".format(
         *(1e3 * model.common_mode_error(stage, [0.0, 0.8, -0.8]))))
-    report(f"reset memory {memory[1] * 1e3:+.3f} mV/V of the previous output, "
+    report(f"reset memory {memory * 1e3:+.3f} mV/V of the previous output, "
            f"fitted within {memory_residual * 1e3:.3f} mV")
     gains = model.open_loop_gain(stage, [0.0, 0.6, -0.6])
     report("OTA gain {:.1f} dB at 0 V, {:.1f} and {:.1f} dB at +0.6 and -0.6 V".format(*(20 * np.log10(gains))))

@@ -70,7 +70,7 @@ def fit_memory(previous, errors):
         raise FitError("the holds have no previous output to fit the memory on")
     slope = float(previous @ errors / (previous @ previous))
     residual = float(np.max(np.abs(slope * previous - errors)))
-    return (0.0, slope), residual
+    return slope, residual
 
 
 # Output common mode

@@ -29,8 +29,8 @@ class Stage:
     dac_close: float = 20e-9
     hold_end: float = 990e-9
 
-    # held error from an incomplete reset, per volt of input and of the previous held output
-    memory: tuple = (0.0, 0.0)
+    # held error from an incomplete reset, per volt of the previous held output
+    memory: float = 0.0
 
     # output common mode minus VCM, as sum(c[k] * vout**k)
     common_mode: tuple = (0.0,)
@@ -74,10 +74,10 @@ def settled_output(stage, vin, previous=0.0, iterations=30):
 
     Cf*(vout - e) - Cs*vin = (Cs + Cf + Cin)*vg, with vg the OTA input that holds vout. The
     reset leaves the summing nodes and outputs slightly off when the top plates open, which
-    adds e = memory[0]*vin + memory[1]*previous to the held output.
+    adds e = memory*previous to the held output.
     """
     vin = np.asarray(vin, dtype=float)
-    error = stage.memory[0] * vin + stage.memory[1] * np.asarray(previous, dtype=float)
+    error = stage.memory * np.asarray(previous, dtype=float)
     vout = stage.ideal_gain * vin + error
     for _ in range(iterations):
         residual = stage.cf * (vout - error) - stage.cs * vin - stage.total * ota_input(stage, vout)

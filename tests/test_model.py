@@ -43,10 +43,10 @@ def test_noninverting_ota_is_refused():
 
 
 def test_reset_memory_carries_the_previous_sample():
-    stage = dataclasses.replace(IDEAL, memory=(2e-3, -5e-3), omega=2 * math.pi * 100e6, slew=1e12)
+    stage = dataclasses.replace(IDEAL, memory=-5e-3, omega=2 * math.pi * 100e6, slew=1e12)
     held = model.end_of_hold(stage, [0.2, -0.1, 0.0])
-    first = 0.8 + 2e-3 * 0.2
-    second = -0.4 + 2e-3 * -0.1 - 5e-3 * first
+    first = 0.8
+    second = -0.4 - 5e-3 * first
     third = -5e-3 * second
     assert held == pytest.approx([first, second, third], abs=1e-9)
 
@@ -184,7 +184,7 @@ def test_transfer_fit_refuses_a_bad_sweep():
 def test_memory_fit_recovers_the_previous_sample():
     previous = np.array([0.0, 0.02, 0.8, -0.8, 0.4, -0.4])
     memory, residual = fit.fit_memory(previous, -4e-3 * previous)
-    assert memory == pytest.approx((0.0, -4e-3))
+    assert memory == pytest.approx(-4e-3)
     assert residual < 1e-12
     with pytest.raises(fit.FitError):
         fit.fit_memory(np.zeros(6), np.zeros(6))

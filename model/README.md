@@ -4,7 +4,7 @@ The model predicts the differential output that the SAR samples at the end of ea
 
 Cf·(vout − e) − Cs·vin = (Cs + Cf + Cin)·vg(vout),
 
-where vg(vout) is the OTA input (vgp − vgn) that holds a settled output vout and e is what the reset phase leaves of the last sample. A polynomial fit of vg(vout) gives the finite open-loop gain and its compression over the swing. When the reset phase is too slow to clear the summing nodes and the outputs before the top plates open, the held output carries a small part of the previous one and of the input step, so e is taken as a linear function of the present input and the previous held output, fitted on the block run. The output reaches the settled value as two poles (natural frequency, damping) with its slope limited to a slew rate, starting when p2 closes. When the SAR switch closes, 22 ns after CLK falls, the DAC pulls the output part of the way toward the previous sample, so the model keeps that sample between holds. The output common mode is a quadratic fit of the held common mode against the differential output.
+where vg(vout) is the OTA input (vgp − vgn) that holds a settled output vout and e is what the reset phase leaves of the last sample. A polynomial fit of vg(vout) gives the finite open-loop gain and its compression over the swing. When the reset phase is too slow to clear the summing nodes and the outputs before the top plates open, the held output carries a small part of the previous one, so e is taken in proportion to the previous held output, fitted on the block run. A held error that follows the present input is a gain error, which only the capacitors and the open-loop gain may explain, so it is left to show in the agreement with the transistors. The output reaches the settled value as two poles (natural frequency, damping) with its slope limited to a slew rate, starting when p2 closes. When the SAR switch closes, 22 ns after CLK falls, the DAC pulls the output part of the way toward the previous sample, so the model keeps that sample between holds. The output common mode is a quadratic fit of the held common mode against the differential output.
 
 The input-referred noise adds two parts in power:
 
