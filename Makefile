@@ -9,7 +9,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all venv sequencer netlists typ corners wake crossings check test logic pending
+.PHONY: all venv sequencer netlists layout lvs pex picture typ corners wake crossings check test logic pending
 
 all: netlists
 
@@ -32,12 +32,32 @@ build/sequencer/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.ys scr
 
 sequencer: build/sequencer/sequencer.spice
 
-# OTA copy that the stability bench splits at its control nodes
-build/stability/ota_split.spice: ip/ota.spice ip/ota_stage1.spice ip/ota_stage2.spice ip/cmfb_sc.spice scripts/split_ota.py
-	mkdir -p build/stability
-	/usr/bin/python3 scripts/split_ota.py ip/ota.spice $@
+netlists: sequencer
 
-netlists: sequencer build/stability/ota_split.spice
+# Drawn OTA core
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+build/layout/ota.gds: layout/ota.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ota.tcl > build/layout/ota.log 2>&1 \
+		|| { tail -20 build/layout/ota.log; exit 1; }
+	@test -s $@ || { echo "layout: magic wrote no $@"; tail -20 build/layout/ota.log; exit 1; }
+
+layout: build/layout/ota.gds
+
+# LVS match of the drawn core (Magic and netgen through signoff)
+lvs: layout
+	signoff run signoff/ota.toml --only drc,lvs
+
+# C-only extraction of the drawn core into build/extracted/ota.spice
+pex: layout
+	signoff extract signoff/ota.toml ota
+
+# Picture of the drawn core for the documents
+picture: layout
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/ota.gds -rd png=doc/ota_layout.png \
+		-rd lyp=$(KLAYOUT_LAYERS)
 
 # Main job at the typical corner
 typ: netlists $(PYTHON)
@@ -59,16 +79,28 @@ wake: netlists $(PYTHON)
 	done
 
 # Runs outside CI at the crossings of the specification's ranges
-# The settle bench at ss_cold with the input common mode 50 mV off VCM, then at 85 C with
-# the slow process, and at 1.62 V and 85 C with the fast one.
+# The crossing corners live in benches/crossings.toml, outside signoff/, because CI runs every
+# configuration there whole. Every step runs even when an earlier one misses a row, and the
+# target fails at the end if any did.
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS := ss_hot_rc_low,ff_hot_1v62_rc_high,ff_cold,ss_cold_rc_low,ff_hot_rc_high
+
 crossings: netlists $(PYTHON)
-	mkdir -p build/crossings
-	signoff sim $(CONFIG) settle --corner ss_cold --at input_cm=0.85,0.95 --out build/crossings/input_cm \
-		| tee build/crossings/input_cm.log
-	signoff sim $(CONFIG) settle --corner ss_cold --at temp=85 --out build/crossings/slow_hot \
-		| tee build/crossings/slow_hot.log
-	signoff sim $(CONFIG) settle --corner ff_hot --at vdd=1.62 --out build/crossings/fast_low \
-		| tee build/crossings/fast_low.log
+	@mkdir -p build/crossings
+	@failed=""; \
+	step() { name=$$1; shift; echo "crossings: $$name"; \
+		{ signoff sim "$$@" --out build/crossings/$$name 2>&1; echo $$? > build/crossings/$$name.status; } \
+			| tee build/crossings/$$name.log; \
+		[ "$$(cat build/crossings/$$name.status)" = 0 ] || failed="$$failed $$name"; }; \
+	step blocks $(CROSSINGS) startup switches phases --corner $(CROSSING_CORNERS) -j 4; \
+	step stage $(CROSSINGS) settle wake --corner $(CROSSING_CORNERS) -j 4; \
+	step sleep $(CROSSINGS) sleep --corner ss_hot_rc_low,ff_hot_1v62_rc_high -j 2; \
+	step input_cm $(CONFIG) settle --corner ss_cold --at input_cm=0.85,0.95 -j 2; \
+	step device_voltages $(CROSSINGS) device_voltages --corner ff_hot; \
+	step offset_ss_cold $(CONFIG) offset --corner ss_cold -j 4; \
+	step stability $(CROSSINGS) stability --corner $(CROSSING_CORNERS) -j 4; \
+	if [ -n "$$failed" ]; then echo "crossings: missed or failed in$$failed"; exit 1; fi; \
+	echo "crossings: every step met its rows"
 
 # Logic bench in Icarus
 logic: sequencer

@@ -1,5 +1,4 @@
 boundswing stability bench
-.include build/stability/ota_split.spice
 
 * Supply, reference and pins
 vdd VDD 0 {vdd}
@@ -25,8 +24,8 @@ xphase VDD 0 CLK PD force preset clk_buf pd_buf pd_b p1 p1_b p1e p1e_b p2 p2_b q
 + pre pre_b phase_gen
 xbias VDD 0 pd_buf pd_b vbn vcasn vcasp vbp vbp2 vbn2 vcmfb1_ref vcmfb2_ref bias_ref
 xnetwork VDD 0 INP INN VCM vgp vgn fbp fbn q1 q1_b p1e p1e_b p2 p2_b sc_network
-xota c1g c1s c2g c2s VDD 0 vgp vgn OUTP OUTN VCM vbn vcasn vcasp vbp vbp2 vbn2 vcmfb1_ref
-+ vcmfb2_ref p1 p1_b q1 q1_b q2 q2_b pre pre_b pd_buf pd_b ota_split
+xota VDD 0 vgp vgn OUTP OUTN VCM vbn vcasn vcasp vbp vbp2 vbn2 vcmfb1_ref vcmfb2_ref
++ p1 p1_b q1 q1_b q2 q2_b pre pre_b pd_buf pd_b c1g c1s c2g c2s ota
 
 * SAR switch closed and its DAC
 vdac_on dac_gate 0 {vdd}
@@ -46,7 +45,7 @@ vy_n OUTN jn 0
 vx_n jn fbn dc 0 ac 0 pulse(0 0 100n 1n 1n 1 2)
 ix_n 0 jn dc 0 ac 0
 
-* Common-mode loop breaks between each sense node and the gates it drives
+* Common-mode loop breaks between the OTA's sense and gate ports
 vy_1 c1s j1 0
 vx_1 j1 c1g dc 0 ac 0
 ix_1 0 j1 dc 0 ac 0

@@ -22,7 +22,7 @@ xnetwork VDD VSS INP INN VCM vgp vgn OUTP OUTN q1 q1_b p1e p1e_b p2 p2_b sc_netw
 
 * Amplifier
 xota VDD VSS vgp vgn OUTP OUTN VCM vbn vcasn vcasp vbp vbp2 vbn2 vcmfb1_ref vcmfb2_ref
-+ p1 p1_b q1 q1_b q2 q2_b pre pre_b pd_buf pd_b ota
++ p1 p1_b q1 q1_b q2 q2_b pre pre_b pd_buf pd_b vctl1 vctl1 vctl2 vctl2 ota
 
 * Wire loads between blocks
 cw_vbn vbn VSS 20f

@@ -5,17 +5,19 @@
 .include cmfb_sc.spice
 
 .subckt ota VDD VSS vgp vgn OUTP OUTN VCM vbn vcasn vcasp vbp vbp2 vbn2 vcmfb1_ref vcmfb2_ref
-+ p1 p1_b q1 q1_b q2 q2_b pre pre_b pd pd_b
++ p1 p1_b q1 q1_b q2 q2_b pre pre_b pd pd_b vctl1g vctl1s vctl2g vctl2s
 
 * stages
-xstage1 VDD VSS vgp vgn vo1p vo1n vbn vcasn vcasp vbp vctl1 p1 p1_b pd_b VCM pre pre_b
+xstage1 VDD VSS vgp vgn vo1p vo1n vbn vcasn vcasp vbp vctl1g p1 p1_b pd_b VCM pre pre_b
 + ota_stage1
-xstage2 VDD VSS vo1p vo1n gpp gpn gnp gnn ccp ccn OUTP OUTN vbp2 vbn2 vctl2 p1 p1_b pd pd_b
+xstage2 VDD VSS vo1p vo1n gpp gpn gnp gnn ccp ccn OUTP OUTN vbp2 vbn2 vctl2g p1 p1_b pd pd_b
 + VCM pre pre_b ota_stage2
 
 * common-mode loops
-xcmfb1 VDD VSS vo1p vo1n vctl1 VCM vcmfb1_ref q1 q1_b q2 q2_b pre pre_b cmfb_sc
-xcmfb2 VDD VSS OUTP OUTN vctl2 VCM vcmfb2_ref q1 q1_b q2 q2_b pre pre_b cmfb_sc
+* Each control node is two nets, the gate side and the sense side, so that the stability
+* bench can break the loop between them. boundswing.spice joins them.
+xcmfb1 VDD VSS vo1p vo1n vctl1s VCM vcmfb1_ref q1 q1_b q2 q2_b pre pre_b cmfb_sc
+xcmfb2 VDD VSS OUTP OUTN vctl2s VCM vcmfb2_ref q1 q1_b q2 q2_b pre pre_b cmfb_sc
 
 * level-shift capacitors, Cbp 0.4 pF and Cbn 0.2 pF
 * Bottom plates go on vo1, which already carries Cc, to spare the gates the plate parasitic.
@@ -33,8 +35,8 @@ cw_vo1p vo1p VSS 10f
 cw_vo1n vo1n VSS 10f
 cw_outp OUTP VSS 20f
 cw_outn OUTN VSS 20f
-cw_vctl1 vctl1 VSS 5f
-cw_vctl2 vctl2 VSS 5f
+cw_vctl1 vctl1g VSS 5f
+cw_vctl2 vctl2g VSS 5f
 cw_gpp gpp VSS 8f
 cw_gpn gpn VSS 8f
 cw_gnp gnp VSS 5f

@@ -164,10 +164,13 @@ def gather_cells(corner, folder):
 
 
 def build_stage(corner, folder):
-    # Find the capacitors and the OTA's input devices
+    # Find the tied nets, the capacitors and the OTA's input devices
     netlist = gather_cells(corner, folder)
     top_text = spice.top_level(TOP)
     fixture_text = FIXTURE.read_text()
+    missing = decks.missing_nets(netlist, top_text)
+    if missing:
+        raise spice.SimulationError(f"no net {missing[0]} for its tie; inside ota it must be a labelled net")
     sampling, feedback = spice.capacitor_units(netlist)
     units = sorted(set(sampling + feedback))
     devices = spice.gate_devices(netlist)

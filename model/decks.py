@@ -13,8 +13,11 @@ SEQUENCER_DELAY = 50e-9
 VCM = 0.9
 
 # Nodes that only capacitors hold during the hold phase
+# Inside ota they must be nets labelled in its layout, or they vanish from the extraction. The
+# control nodes are the top-level nets vctl1 and vctl2, where boundswing.spice joins each pair
+# of gate and sense ports.
 BOOSTED = ["xnetwork.xhp.g", "xnetwork.xhn.g"]
-HELD = ["vgp", "vgn", "xota.gpp", "xota.gpn", "xota.gnp", "xota.gnn", "xota.vctl1", "xota.vctl2", *BOOSTED]
+HELD = ["vgp", "vgn", "xota.gpp", "xota.gpn", "xota.gnp", "xota.gnn", "vctl1", "vctl2", *BOOSTED]
 WATCHED = HELD + ["xota.vo1p", "xota.vo1n", "outp", "outn"]
 
 # Phase lines of the top level and their levels in hold
@@ -150,9 +153,9 @@ def tie_lines(values, following, driven=False):
     for gate, drain, side in (("gpp", "vo1p", "p"), ("gpn", "vo1n", "p"), ("gnp", "vo1p", "n"), ("gnn", "vo1n", "n")):
         lines.append(f"btie_{gate} tie_{gate} 0 v = {values['xota.' + gate]:.9g} + "
                      f"{following[side]:.6g}*(v(xota.{drain}) - {values['xota.' + drain]:.9g})")
-    lines += [f"btie_vctl1 tie_vctl1 0 v = {values['xota.vctl1']:.9g} + "
+    lines += [f"btie_vctl1 tie_vctl1 0 v = {values['vctl1']:.9g} + "
               f"(v(xota.vo1p) + v(xota.vo1n))/2 - {first:.9g}",
-              f"btie_vctl2 tie_vctl2 0 v = {values['xota.vctl2']:.9g} + "
+              f"btie_vctl2 tie_vctl2 0 v = {values['vctl2']:.9g} + "
               f"(v(outp) + v(outn))/2 - {second:.9g}"]
     if not driven:
         for node in BOOSTED:
@@ -161,6 +164,29 @@ def tie_lines(values, following, driven=False):
         if not (driven and (node in BOOSTED or node in ("vgp", "vgn"))):
             lines.append(f"ltie_{tie_name(node)} {node} tie_{tie_name(node)} 1e9")
     return "\n".join(lines) + "\n"
+
+
+def missing_nets(cells_text, top_text, nodes=WATCHED):
+    """Nodes among NODES that name no net of the top level or of the subcircuit on their path.
+
+    A tie on a net that does not exist would make its own node and hold nothing, so the bench
+    must stop on any name that this returns.
+    """
+    blocks = spice.subcircuits(cells_text + "\n" + top_text)
+    missing = []
+    for node in nodes:
+        *path, net = node.lower().split(".")
+        ports, cards = blocks["boundswing"]
+        for name in path:
+            found = [card for card in cards if card.split()[0] == name]
+            model = spice.instance(found[0])[2] if found else None
+            if model not in blocks:
+                cards = None
+                break
+            ports, cards = blocks[model]
+        if cards is None or not (net in ports or any(net in card.split()[1:] for card in cards)):
+            missing.append(node)
+    return missing
 
 
 def tie_name(node):

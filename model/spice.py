@@ -183,6 +183,31 @@ def capacitor_units(cells, network="sc_network", summing="vgp", output="outp"):
     return sampling, feedback
 
 
+def node_capacitors(cells, node, cell="ota"):
+    """Plain capacitors of one cell on one of its nets, as {other net: farads}.
+
+    A schematic gives none. The C-only extraction of a drawn cell gives its wire capacitance to
+    ground and its coupling to every other net.
+    """
+    blocks = subcircuits(cells)
+    if cell not in blocks:
+        raise SimulationError(f"the netlist has no subcircuit {cell}")
+    node = node.lower()
+    found = {}
+    for card in blocks[cell][1]:
+        if not card.startswith("c"):
+            continue
+        words = card.split()
+        if len(words) < 4:
+            raise SimulationError(f"{cell}: a capacitor card without two nodes and a value: {card}")
+        first, second, value = words[1], words[2], number(words[3])
+        if node not in (first, second) or first == second:
+            continue
+        other = second if first == node else first
+        found[other] = found.get(other, 0.0) + value
+    return found
+
+
 def gate_devices(cells, top="ota", port="vgp", prefix="xota"):
     """Hierarchical names of the kit transistors whose gate is the given port of a subcircuit."""
     blocks = subcircuits(cells)

@@ -343,3 +343,37 @@ def test_given_cells_are_not_defined_twice(tmp_path):
     (tmp_path / "top.spice").write_text(".include child.spice\n.subckt boundswing a\nxota a ota\n.ends boundswing\n")
     rest = spice.other_cells(tmp_path / "top.spice", ".subckt OTA a\nr2 a 0 2\n.ends\n")
     assert set(spice.subcircuits(rest)) == {"sc_network", "boundswing"}
+
+
+EXTRACTED = """
+.subckt ota VDD VSS vgp vgn OUTP OUTN
+C0 vgp OUTP 0.06f
+C1 OUTN vgp 0.02f
+C2 vgp VSS 4.1f
+C3 vgp VSS 1.9f
+C4 vgn OUTN 0.05f
+C5 OUTP OUTN 12f
+xm1 a vgp VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=1
+.ends
+"""
+
+
+def test_wire_capacitors_are_summed_by_net():
+    found = spice.node_capacitors(EXTRACTED, "vgp")
+    assert found == pytest.approx({"outp": 0.06e-15, "outn": 0.02e-15, "vss": 6.0e-15})
+    assert spice.node_capacitors(EXTRACTED, "VGN") == pytest.approx({"outn": 0.05e-15})
+
+
+def test_schematic_has_no_wire_capacitors():
+    assert spice.node_capacitors(NETWORK, "vgp") == {}
+
+
+@pytest.mark.parametrize("card", ["C0 vgp OUTP", "C0 vgp OUTP fifty"])
+def test_garbled_capacitor_fails(card):
+    with pytest.raises(spice.SimulationError):
+        spice.node_capacitors(f".subckt ota vgp OUTP\n{card}\n.ends\n", "vgp")
+
+
+def test_missing_cell_has_no_capacitors():
+    with pytest.raises(spice.SimulationError):
+        spice.node_capacitors(".subckt half a\n.ends\n", "vgp")

@@ -108,7 +108,7 @@ You need ngspice, Yosys, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`, an
 | `rtl/` | the sequencer in SystemVerilog |
 | `benches/` | ngspice decks, the bench fixture and the waveform measurements (`measure.py`) |
 | `tb/` | the sequencer's self-checking testbench in Icarus |
-| `scripts/` | the sequencer's synthesis, its conversion to SPICE and the split OTA for the stability bench |
+| `scripts/` | the sequencer's synthesis, its conversion to SPICE and the picture of the drawn core |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the open items |
 | `tests/` | unit tests of the measurements, planted faults under `tests/faults/` |
 | `doc/` | the design review and the design failures |

@@ -47,7 +47,7 @@ signoff writes only the bench's own cell (ota) into `$SIGNOFF_NETLIST`. The benc
 
 At DC the capacitor-held nodes of the hold state have no defined level, so the static decks tie them to their values from hold.sp. The summing nodes come from a servo that sets the differential output to the swept target. The level-shifted gates follow vo1 by the capacitive divider measured in hold.sp, and each common-mode control node follows its stage's output common mode, which closes both loops at DC. The ties are 1 GH inductors, so they open above a few hertz and the noise run sees the hold's own capacitors.
 
-The ties name the OTA's internal nodes gpp, gpn, gnp, gnn, vo1p, vo1n, vctl1 and vctl2, and the bootstrapped gates xhp.g and xhn.g of the sampling network. If one of them is renamed, or is not labelled once the OTA is drawn, the hold run fails on the missing vector.
+The ties name the OTA's internal nodes gpp, gpn, gnp, gnn, vo1p and vo1n, which the drawn core labels on metal, the top-level control nodes vctl1 and vctl2, where boundswing.spice joins the OTA's gate-side and sense-side ports, and the bootstrapped gates xhp.g and xhn.g of the sampling network. If one of them is renamed, or is not labelled in the layout, the bench stops before its first simulation and prints no figure.
 
 A run takes about 2.5 minutes at tt on one core, most of it in the two transients.
 
