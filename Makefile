@@ -32,7 +32,7 @@ build/sequencer/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.ys scr
 
 sequencer: build/sequencer/sequencer.spice
 
-netlists: sequencer
+netlists: sequencer layout
 
 # Drawn OTA core
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

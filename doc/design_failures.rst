@@ -141,3 +141,78 @@ Whole circuit
        OTA's final loads and cascodes need other levels.
      - The output branches of bias_ref were redrawn to the OTA's bias
        definitions.
+
+Drawn core
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - About 3000 DRC errors on licon, li and nsd between devices
+     - Unequal devices were placed with their guard rings abutting, so the
+       rings' tap contacts overlapped.
+     - 0.5 µm between rings. Only identical devices abut and share a ring.
+   * - Gate contacts of multi-finger short devices came out at both ends
+     - Below L = 0.5 µm the generator alternates gate contacts between top
+       and bottom and widens the pitch, whatever topc and botc ask for.
+     - Devices shorter than 0.5 µm are drawn as single-finger units, which
+       LVS merges back.
+   * - 2896 via1 enclosure errors
+     - The 0.23 µm source and drain strips are narrower than a via1 with its
+       enclosure.
+     - The via procedure paints its own metal1 and metal2 pads.
+   * - capm.11 errors next to the MIM field
+     - Trunks and via3 pads came within 1.34 µm of the capacitors' metal3.
+     - Trunks and pads were moved clear, with 5 µm between the C1 and C2 rows.
+   * - LVS short of gpn to vo1n
+     - Metal4 from the outer trunks ran over the bottom-plate strips of the
+       capacitors right of the axis.
+     - Top plates are reached from above.
+   * - The schematic's res_high_po of w = 1 µm failed LVS
+     - The kit draws high-resistance poly only at fixed widths.
+     - res_high_po_1p41 with l = 11.8 µm, 2.98 kΩ at tt as before.
+   * - Output common-mode error 13.2 mV at tt on the extraction, 4.6 mV on
+       the schematic, and 5.7 µA more supply current
+     - The output PMOS was drawn as four 5 µm fingers. The kit's models bin by
+       finger width, and a 5 µm finger falls in another bin than the
+       schematic's 20 µm device, so each side carried about 10% more than the
+       vbp2 copy in bias_ref set. The second loop absorbed the difference with
+       its control node off its reference.
+     - Two 10 µm fingers, in the schematic's bin. The error fell to 6.2 mV and
+       the current to 100.6 µA at tt.
+   * - vo1 carries 150 fF and each output 110 fF of wiring, against budgets
+       of 30 fF and 40 fF
+     - The 112 µm vo1 short alone brings 23 fF between the two sides, the MIM
+       plates' edges add 4.5 to 5% of Cbp, Cbn and Cc, and vo1 and the
+       outputs run about 230 µm from the PMOS row to the MIM field.
+     - None in the floorplan. The rows that these nets move (settle_time,
+       phase_margin and output_cm) are judged on the extraction, and their
+       figures are in the README.
+
+Benches for the drawn core
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The OTA gain deck ran for minutes in its transient
+     - The tie inductors were 1e16 H from the start.
+     - They are 1 nH through the transient and are raised only for the
+       10 kHz divider run.
+   * - The OTA gain read from rounded tie voltages
+     - ``$&`` prints six digits, and once the level-shifted gates follow vo1
+       a microvolt on vgp − vgn moves the outputs by about 0.4 V.
+     - ``alter`` takes the vector expressions directly, and the operating
+       point is checked a second time.
+   * - The model bench failed on a missing scipy
+     - ``signoff sim`` was run outside make, without the project's Python
+       environment on PATH.
+     - Run it through make, or with ``build/venv/bin`` on PATH.

@@ -128,3 +128,61 @@ A second reading of the architecture and the specification raised two more cases
      - The wake bench with the first edge just after release and 2 µs later,
        the row wake_output_cm on the first hold after READY, and the row
        startup_time_plan (2 µs).
+
+Review of the drawn core
+------------------------
+
+Before the OTA was drawn, the plan was read once more with the circuit as built, for what
+goes wrong once the core is drawn, extracted and simulated again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 22 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The stability deck cannot reach the extracted core
+     - The deck split a schematic copy of the OTA at its control nodes. That
+       copy is a cell that sign-off never replaces by the extraction, so every
+       phase margin would stay on the schematic.
+     - serious
+     - ota has a gate-side and a sense-side port for each control node
+       (vctl1g, vctl1s, vctl2g, vctl2s), separate nets in the drawn cell that
+       boundswing.spice joins. The stability deck breaks every loop on ota
+       itself, and the split copy is gone.
+     - phase_margin, phase_margin_cm1, phase_margin_cm2, phase_margin_step
+       and stability_operating_point at every corner on the extraction.
+   * - Coupling from a summing node to an output adds to Cf
+     - A coupling from vgp to OUTP sits in parallel with Cf (250 fF) and moves
+       the gain by 0.4% per fF.
+     - serious
+     - vgp and vgn never run beside OUTP, OUTN or vo1. The model takes Cf and
+       Cin from the extracted netlist, coupling included.
+     - The coupling deck on the extraction (rows coupling_vgp and
+       coupling_vgn of the OTA's configuration, 0.1 fF), and gain_error and
+       model_agreement at every corner.
+   * - A common-mode step cannot stand in for the common-mode loop gain
+     - Below 0.01% overshoot the step reading is clamped at 76.3°, and the
+       hold's slow drift sets it.
+     - minor
+     - The common-mode loops keep their AC loop gain, broken at the new
+       ports.
+     - phase_margin_cm1 and phase_margin_cm2 on the extraction.
+   * - The OTA-alone row needs an operating point
+     - A bare ``.op`` of the hold state puts vo1 at a rail and reads a gain
+       near zero.
+     - minor
+     - The OTA gain deck runs the switched transient, ties every
+       capacitor-held node to its transient value, fails when the operating
+       point is more than 5 mV off, and reads the gain there.
+     - ota_gain and ota_gain_swing at every corner on the extraction.
+   * - A layout fault that changes no net is never caught
+     - A missing source via on a diffusion that a quad unit shares with its
+       neighbour leaves every net as it was.
+     - minor
+     - The planted layout fault puts the gate of one quad unit on the wrong
+       summing node, which changes a net.
+     - The fault quad_unit_gate of the OTA's configuration, caught by LVS.

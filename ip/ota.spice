@@ -30,16 +30,4 @@ xcbnn gnn vo1n sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xccp ccp OUTP sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
 xccn ccn OUTN sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
 
-* wire loads until drawn
-cw_vo1p vo1p VSS 10f
-cw_vo1n vo1n VSS 10f
-cw_outp OUTP VSS 20f
-cw_outn OUTN VSS 20f
-cw_vctl1 vctl1g VSS 5f
-cw_vctl2 vctl2g VSS 5f
-cw_gpp gpp VSS 8f
-cw_gpn gpn VSS 8f
-cw_gnp gnp VSS 5f
-cw_gnn gnn VSS 5f
-
 .ends ota

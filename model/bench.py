@@ -163,6 +163,23 @@ def gather_cells(corner, folder):
     return given + rest.read_text()
 
 
+def with_wires(netlist, cf, cin):
+    """Feedback and input capacitance with the drawn OTA's wires on the summing nodes, both sides averaged.
+
+    A coupling from the output on which a side's Cf closes adds to Cf, one from the other output
+    takes away from it, and every wire capacitor adds to the summing node's total. The schematic
+    has none, so both values come back unchanged.
+    """
+    shifts, extras = [], []
+    for summing, same, other in (("vgp", "outp", "outn"), ("vgn", "outn", "outp")):
+        wires = spice.node_capacitors(netlist, summing)
+        own, opposite = wires.pop(same, 0.0), wires.pop(other, 0.0)
+        shifts.append(own - opposite)
+        extras.append(sum(wires.values()) + 2 * opposite)
+    report(f"summing-node wires: Cf {np.mean(shifts) * 1e15:+.3f} fF, Cin {np.mean(extras) * 1e15:+.2f} fF")
+    return cf + float(np.mean(shifts)), cin + float(np.mean(extras))
+
+
 def build_stage(corner, folder):
     # Find the tied nets, the capacitors and the OTA's input devices
     netlist = gather_cells(corner, folder)
@@ -181,7 +198,7 @@ def build_stage(corner, folder):
     report(f"level-shift dividers {following['p']:.3f} (PMOS) and {following['n']:.3f} (NMOS)")
     transfer, cin, unit = transfer_run(corner, folder, top_text, values, following, devices, units)
     cs = sum(unit[size] for size in sampling)
-    cf = sum(unit[size] for size in feedback)
+    cf, cin = with_wires(netlist, sum(unit[size] for size in feedback), cin)
     output_noise = noise_run(corner, folder, top_text, fixture_text, values, following)
 
     # Fit the settling and the output common mode

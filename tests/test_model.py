@@ -377,3 +377,21 @@ def test_garbled_capacitor_fails(card):
 def test_missing_cell_has_no_capacitors():
     with pytest.raises(spice.SimulationError):
         spice.node_capacitors(".subckt half a\n.ends\n", "vgp")
+
+
+def test_wires_move_cf_by_the_net_coupling_and_add_to_cin():
+    netlist = EXTRACTED.replace("C4 vgn OUTN 0.05f", "C4 vgn OUTN 0.06f\nC6 vgn OUTP 0.02f\nC7 vgn VSS 6f")
+    cf, cin = bench.with_wires(netlist, 250e-15, 140e-15)
+    assert cf == pytest.approx(250.04e-15)
+    assert cin == pytest.approx(146.04e-15)
+
+
+def test_swapped_coupling_lowers_cf():
+    netlist = ".subckt ota vgp vgn OUTP OUTN\nC0 vgp OUTN 1f\nC1 vgn OUTP 1f\n.ends\n"
+    cf, cin = bench.with_wires(netlist, 250e-15, 140e-15)
+    assert cf == pytest.approx(249e-15)
+    assert cin == pytest.approx(142e-15)
+
+
+def test_schematic_keeps_cf_and_cin():
+    assert bench.with_wires(NETWORK, 250e-15, 140e-15) == (250e-15, 140e-15)
