@@ -116,5 +116,6 @@ pending:
 
 # Everything that CI runs
 check: netlists test logic
+	signoff run signoff/ota.toml
 	signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory pending

@@ -142,6 +142,42 @@ Whole circuit
      - The output branches of bias_ref were redrawn to the OTA's bias
        definitions.
 
+Bootstrapped switches at ff_hot
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - 2.22 V from drain to source on ``off`` and 2.06 V from gate to source
+       on ``start`` at ff_hot
+     - At turn-on the bottom plate lost its clamp before ``in`` joined it to
+       the signal, so it fell to −0.25 V and pulled ``x`` with it.
+     - ``botlate`` holds the bottom plate for about 0.15 ns more, driven by a
+       two-inverter delay of on_b. It turns on with on_b, so the turn-off is
+       unchanged. The dip is now −0.04 V.
+   * - 2.09 V from drain to source on ``dis``
+     - The rising on_b edge coupled through ``dis`` into the small ``mid``
+       node.
+     - A 2 × 2 µm MIM (``cmid``) loads ``mid``.
+   * - Tried and dropped for the two above
+     - ``cmid`` alone raised ``off`` to 2.31 V, because the charge of ``mid``
+       came from ``top``. A wider bottom clamp or a bottom-plate MIM left the
+       dip at −0.16 V or deeper. The first delay (L = 0.5 µm inverters) put
+       its own inner nodes at 2.14 V and −0.26 V.
+     - The delay has a MIM on its first node and a stronger second inverter.
+       The boost falls by 3.5% (1.82 to 1.76 V of Vgs at ff_hot).
+   * - Offset bench: 103 mV of output common-mode error at ss_cold without
+       mismatch, and all 30 samples above 25 mV
+     - The bench ran its forced periods 200 ns apart and ended preset 2.6 µs
+       after release, earlier than a 500 kHz clock allows. At ss_cold the
+       slowest reference lines of bias_ref had not settled by then.
+     - Preset now ends 4.1 µs after release. The nominal run at ss_cold reads
+       3.0 mV.
+
 Drawn core
 ----------
 

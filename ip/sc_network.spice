@@ -12,7 +12,7 @@
 xsw b g a vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 as={0.29*wsw} ad={0.29*wsw} ps={2*wsw+0.58} pd={2*wsw+0.58}
 
 * store VDD while off
-* 150 fF keeps Vgs above 1.49 V at ss_cold, 0.92 of VDD after sharing with g
+* 150 fF keeps Vgs above 1.48 V at ss_cold, 0.92 of VDD after sharing with g
 xcb top bot sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * recharge while off
@@ -20,12 +20,27 @@ xcb top bot sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xchg vdd g top top sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbot bot on_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
+* hold the bottom plate until the gate is up
+* botlate keeps bot at VSS for about 0.15 ns after on_b falls (ff_hot), until in has joined bot
+* to a. Released with on_b alone, bot floated while top fed g, fell to -0.25 V and took x
+* with it, which put 2.22 V across off and 2.06 V on the gate of start at ff_hot. botlate
+* turns on with on_b, so the turn-off is as before. d1p holds VDD in power-down, so L = 0.25.
+xbotlate bot late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xd1p n1 on_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xd1n n1 on_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcn1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xd2p late n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xd2n late n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
 * discharge the gate while off
 * prot keeps the drain of dis within VDD while the gate is boosted. hold ties mid to VDD
 * while on, because the channel charge of prot alone threw mid to 2.1 V at ff_hot.
+* cmid loads mid, because the rising on_b edge coupled through dis still lifted it to
+* 2.09 V for a fraction of a nanosecond at ff_hot.
 xprot g vdd mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xhold vdd g mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xdis mid on_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * boost the gate while on
 * pass is off with VDD across it in power-down, so it has L = 0.25 to keep its leakage near 5 pA.
