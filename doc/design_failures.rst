@@ -225,9 +225,14 @@ Drawn core
      - The 112 µm vo1 short alone brings 23 fF between the two sides, the MIM
        plates' edges add 4.5 to 5% of Cbp, Cbn and Cc, and vo1 and the
        outputs run about 230 µm from the PMOS row to the MIM field.
-     - None in the floorplan. The rows that these nets move (settle_time,
-       phase_margin and output_cm) are judged on the extraction, and their
-       figures are in the README.
+     - Not fixed. A second floorplan with the MIM field above the PMOS row
+       and the output short on the axis cut vo1 by 12 to 16% and the outputs
+       by 7 to 9%, but settled 1 ns slower at ss_cold with slightly lower
+       common-mode margins, so the first floorplan was kept. Of the 150 fF on
+       vo1, about 55 fF are inside the devices and the MIM edges (the short
+       between the sides, the plates' edges to gpp and gnp), which no
+       routing removes. The rows that these nets move (settle_time,
+       phase_margin and output_cm) are judged on the extraction.
 
 Benches for the drawn core
 --------------------------

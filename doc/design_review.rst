@@ -186,3 +186,18 @@ goes wrong once the core is drawn, extracted and simulated again.
      - The planted layout fault puts the gate of one quad unit on the wrong
        summing node, which changes a net.
      - The fault quad_unit_gate of the OTA's configuration, caught by LVS.
+   * - Device voltages in the bootstrapped switches
+     - The settle stimulus at ff_hot put 2.22 V from drain to source on the
+       ``off`` PMOS of both switch kinds, 2.09 V on ``dis``, and 2.9 V from a
+       boosted gate to the substrate. signoff does not check voltages across
+       devices.
+     - minor
+     - The bottom plate is held about 0.15 ns longer at turn-on and ``mid``
+       is loaded by a small MIM. No gate-source, gate-drain or drain-source
+       voltage exceeds the supply by more than the phase lines' own edge
+       overshoot (at most 2.05 V, under 1 ns). The boosted gate to the
+       substrate stays at 2.85 V, which the oxide does not see because the
+       device is on whenever its gate is boosted.
+     - The rows bootstrap_vds and bootstrap_gate (2.05 V) of the switches
+       bench at every corner, and the device-voltage deck of ``make
+       crossings`` at ff_hot, recorded in the runs outside CI.

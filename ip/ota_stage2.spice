@@ -28,17 +28,17 @@ xrnp2 gnp p1_b vbn2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps
 xrnn1 gnn p1 vbn2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xrnn2 gnn p1_b vbn2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
 
-* output short during reset, sized like the vo1 short
+* output short during reset
 xmsn OUTP p1 OUTN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xmsp OUTP p1_b OUTN VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
-* outputs to VCM during preset, like vo1
-* 8/16 as on vo1. At ss_cold the outputs end preset up to 25 mV above VCM while the SAR's
-* DAC returns its charge, which leaves the first hold within 1 mV.
+* outputs to VCM during preset
+* The PMOS is 32 um, twice that on vo1, because under mismatch at ss_cold an 8/16 clamp left
+* an output 0.15 V above VCM at the end of preset, and the loop took several periods to recover.
 xmkpn OUTP pre VCM VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xmkpp OUTP pre_b VCM VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xmkpp OUTP pre_b VCM VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 as=9.28 ad=9.28 ps=64.58 pd=64.58
 xmknn OUTN pre VCM VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xmknp OUTN pre_b VCM VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xmknp OUTN pre_b VCM VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 as=9.28 ad=9.28 ps=64.58 pd=64.58
 
 * output devices off in power-down
 * The level-shifted gates float on Cbp and Cbn, so each one is pulled to its off rail.

@@ -203,6 +203,8 @@ set left {
   xmkpp2 8 0.15 1 pre_b VCM vo1p
   xmkppo1 8 0.15 1 pre_b VCM OUTP
   xmkppo2 8 0.15 1 pre_b VCM OUTP
+  xmkppo3 8 0.15 1 pre_b VCM OUTP
+  xmkppo4 8 0.15 1 pre_b VCM OUTP
   xmspo1 8 0.15 1 p1_b OUTN OUTP
   xrpp2 1.68 0.15 1 p1_b vbp2 gpp
   xrnp2 1.68 0.15 1 p1_b vbn2 gnp
@@ -227,6 +229,8 @@ set right {
   xmknp2 8 0.15 1 pre_b vo1n VCM
   xmknpo1 8 0.15 1 pre_b OUTN VCM
   xmknpo2 8 0.15 1 pre_b OUTN VCM
+  xmknpo3 8 0.15 1 pre_b OUTN VCM
+  xmknpo4 8 0.15 1 pre_b OUTN VCM
   xmspo2 8 0.15 1 p1_b OUTN OUTP
   xrpn2 1.68 0.15 1 p1_b gpn vbp2
   xrnn2 1.68 0.15 1 p1_b gnn vbn2

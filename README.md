@@ -47,8 +47,8 @@ After PD is released the sequencer holds the reset phase for two full sample per
 | ota_stage1 | `ip/ota_stage1.spice` | Telescopic cascode with an NMOS input quad (15/1 devices, A B B A), a split 20 µA tail and 5/4 PMOS loads, half of them on the first common-mode loop. |
 | ota_stage2 | `ip/ota_stage2.spice` | Class-AB common-source output on each side. Both output gates follow vo1 through level-shift capacitors refreshed during p1, and half of each output NMOS follows the second common-mode loop. Miller capacitor 0.6 pF with a 3 kΩ res_high_po nulling resistor. |
 | cmfb_sc | `ip/cmfb_sc.spice` | Switched-capacitor common-mode feedback, C2 = 150 fF sensing, C1 = 75 fF refreshed against VCM and the reference, with the preset switches. |
-| ota | `ip/ota.spice` | Both stages, both common-mode loops and the level-shift and Miller capacitors. |
-| sc_network | `ip/sc_network.spice` | Cs of four 0.25 pF MIM units and Cf of one unit on each side. Bootstrapped input and bottom-plate switches, top-plate reset by TGs. |
+| ota | `ip/ota.spice`, `layout/ota.tcl` | Both stages, both common-mode loops and the level-shift and Miller capacitors. Each control node is two ports, a gate side and a sense side, which the top level joins, so the stability bench can break every loop on the OTA itself. It is the drawn core, and every bench simulates its C-only extraction. |
+| sc_network | `ip/sc_network.spice` | Cs of four 0.25 pF MIM units and Cf of one unit on each side. Bootstrapped input and bottom-plate switches, which hold their bottom plate until the boosted gate is up, so no device sees more than the supply. Top-plate reset by TGs. |
 | phase_gen | `ip/phase_gen.spice` | Pin buffers and a non-overlapping generator for p1, p1e, p2 and the CLK-following q1 and q2, with force and preset handling. |
 | sequencer | `rtl/sequencer.sv` | Counts rising CLK edges after PD release and drives force, preset and READY. Synthesised to sky130_fd_sc_hd and simulated from the kit's cell netlists. |
 
@@ -89,14 +89,23 @@ One whole-circuit run at tt (the settle bench, 13.1 µs of transient) takes abou
 
 ## Getting started
 
-You need ngspice, Yosys, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff` on your PATH. Python packages are installed into `build/venv` by the Makefile. Two commands do all the set-up on a fresh machine:
+You need ngspice, Yosys, Icarus Verilog, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff` on your PATH. Python packages are installed into `build/venv` by the Makefile. Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
 | `make typ` | synthesises the sequencer, runs the settle bench on the whole circuit at tt and prints the result table |
-| `make check` | builds everything, runs the unit tests and the sequencer bench, then `signoff run signoff/boundswing.toml` |
+| `make check` | builds everything, runs the unit tests and the sequencer bench, then `signoff run` on `signoff/ota.toml` and `signoff/boundswing.toml` |
 
-`make corners CORNER=ss_cold` runs every bench at one corner (tt, ss_cold or ff_hot) and `make wake` runs the wake bench at all three.
+`make corners CORNER=ss_cold` runs every bench at one corner (tt, ss_cold or ff_hot) and `make wake` runs the wake bench at all three. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and `doc/outside_ci.rst` records its figures.
+
+The drawn core has its own targets:
+
+| Command | What it does |
+|---|---|
+| `make layout` | draws the OTA with `layout/ota.tcl` into `build/layout/ota.gds` |
+| `make lvs` | runs both DRC decks and the LVS match of the drawn OTA through `signoff run signoff/ota.toml --only drc,lvs` |
+| `make pex` | writes the C-only extraction to `build/extracted/ota.spice` |
+| `make picture` | redraws `doc/ota_layout.png` from the GDS |
 
 `signoff` is the project's sign-off. The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make check` prints at the end.
 
@@ -108,7 +117,8 @@ You need ngspice, Yosys, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`, an
 | `rtl/` | the sequencer in SystemVerilog |
 | `benches/` | ngspice decks, the bench fixture and the waveform measurements (`measure.py`) |
 | `tb/` | the sequencer's self-checking testbench in Icarus |
+| `layout/` | the Magic script that draws the OTA core from the kit's device generators |
 | `scripts/` | the sequencer's synthesis, its conversion to SPICE and the picture of the drawn core |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the open items |
+| `signoff/` | the sign-off configurations of the whole stage and of the drawn OTA, the copy of the locked limits and the open items |
 | `tests/` | unit tests of the measurements, planted faults under `tests/faults/` |
-| `doc/` | the design review and the design failures |
+| `doc/` | the design review, the design failures, the runs outside CI and the picture of the layout |

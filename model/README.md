@@ -32,7 +32,7 @@ It prints its progress on stderr and three figures on stdout. It exits with 1 an
 | sfdr_db | SFDR of 4096 coherent samples of a 1.2 Vpp differential output (0.15 V input amplitude, 383 cycles) through the model |
 | noise_uv | input-referred rms noise, an estimate |
 
-The figures are of the schematic until the OTA is drawn.
+The OTA in these runs is the C-only extraction of its drawn core, the other blocks are schematics. The bench adds the extracted wire capacitors on the summing nodes to Cf and Cin, so a coupling from an output to a summing node moves the model as it moves the transistors.
 
 ## What the bench simulates
 
