@@ -220,6 +220,30 @@ Drawn core
        its control node off its reference.
      - Two 10 µm fingers, in the schematic's bin. The error fell to 6.2 mV and
        the current to 100.6 µA at tt.
+   * - Output common mode at the end of hold moved by 7 mV with the sign of
+       the output, on the extraction only
+     - In the PMOS and stage-2 channels OUTN ran next to the level-shift
+       track and OUTP did not, so OUTN coupled 11.6 fF into gpn against 8.3 fF
+       from OUTP into gpp. In hold the two output PMOS gates then moved
+       unequally with the swing, and the second loop took up the difference.
+     - Each output runs between the bias lines vbp2 and vbn2, which no gate
+       follows in hold. The couplings are now 7.9 fF on both sides, and the
+       error is the same for either sign.
+   * - Up to 26 mV of input offset at ss_cold under mismatch, against 3.5 mV
+       at 3σ at tt
+     - The stage runs open loop in reset, so only the output short holds the
+       outputs together against the output devices' mismatch. At 8/16 µm it
+       measured about 100 kΩ at ss_cold, left up to 0.1 V between the outputs,
+       and Cf carried that into the hold.
+     - The short's PMOS is 112 µm like the vo1 short. On two mismatch samples
+       of the schematic at ss_cold the offset fell from 13 and 11 mV to 3.3
+       and 2.2 mV. It costs about 4 mV of output common mode at full swing on
+       the extraction.
+   * - One output 0.15 V above VCM through the forced reset at ss_cold under
+       mismatch, and 45 mV of common-mode error in the holds after it
+     - The output clamps (8/16 µm) pass 0.9 V near threshold at ss_cold and
+       could not hold the outputs against the stage's mismatch.
+     - The clamps' PMOS is 32 µm.
    * - vo1 carries 150 fF and each output 110 fF of wiring, against budgets
        of 30 fF and 40 fF
      - The 112 µm vo1 short alone brings 23 fF between the two sides, the MIM

@@ -28,9 +28,12 @@ xrnp2 gnp p1_b vbn2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps
 xrnn1 gnn p1 vbn2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xrnn2 gnn p1_b vbn2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
 
-* output short during reset
+* output short during reset, sized like the vo1 short
+* The stage runs open loop in reset, so the short alone holds the outputs together against
+* the output devices' mismatch. At 8/16 it measured about 100 kohm at ss_cold and left up to
+* 0.1 V between the outputs, which Cf then carried into the hold as input offset.
 xmsn OUTP p1 OUTN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xmsp OUTP p1_b OUTN VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xmsp OUTP p1_b OUTN VDD sky130_fd_pr__pfet_01v8 w=112 l=0.15 as=32.48 ad=32.48 ps=224.58 pd=224.58
 
 * outputs to VCM during preset
 * The PMOS is 32 um, twice that on vo1, because under mismatch at ss_cold an 8/16 clamp left

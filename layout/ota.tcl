@@ -173,8 +173,11 @@ set xpre 37.5
 puts "ota: PMOS row"
 set yP 200.0
 set C0 [channel [expr {$yP + 14.6}] {pd_b p1_b pre_b vcasp {vbp vctl1g gpp gpn}}]
+# OUTP and OUTN each run between bias lines, which no gate follows in hold. Next to the
+# level-shift track, OUTN alone coupled 3.4 fF more into its gate than OUTP did, and the
+# output common mode moved by 7 mV with the sign of the output.
 set C1 [channel [expr {$yP - 1.4}] {VDD yp vo1p VCM vo1n yn OUTP vbp2 OUTN
-  {gpp gpn vctl1g} {gnp gnn} vbn2 vcasn}]
+  vbn2 {gpp gpn vctl1g} {gnp gnn} vcasn}]
 set gatetracks $C0
 set striptracks $C1
 
@@ -182,7 +185,7 @@ set striptracks $C1
 fet p xmpd 0 [expr {$yP + 0.21}] 0.42 0.5 1 pd_b VDD vctl1g
 
 # Place both halves outwards. The 0.25 and 0.15 um devices are split into single-finger
-# units (cascodes 4 x 10, vo1 short 14 x 8, clamps and output short 8 um each).
+# units (cascodes 4 x 10, both shorts 14 x 8, clamps 8 um each).
 # The output PMOS keeps fingers of 10 um, because the kit's models bin by finger width and
 # 5 um fingers carry 10% more current than the 20 um device that bias_ref copies for vbp2.
 set left {
@@ -206,6 +209,12 @@ set left {
   xmkppo3 8 0.15 1 pre_b VCM OUTP
   xmkppo4 8 0.15 1 pre_b VCM OUTP
   xmspo1 8 0.15 1 p1_b OUTN OUTP
+  xmspo2 8 0.15 1 p1_b OUTP OUTN
+  xmspo3 8 0.15 1 p1_b OUTN OUTP
+  xmspo4 8 0.15 1 p1_b OUTP OUTN
+  xmspo5 8 0.15 1 p1_b OUTN OUTP
+  xmspo6 8 0.15 1 p1_b OUTP OUTN
+  xmspo7 8 0.15 1 p1_b OUTN OUTP
   xrpp2 1.68 0.15 1 p1_b vbp2 gpp
   xrnp2 1.68 0.15 1 p1_b vbn2 gnp
   xmpp 10 0.5 2 gpp VDD OUTP
@@ -231,7 +240,13 @@ set right {
   xmknpo2 8 0.15 1 pre_b OUTN VCM
   xmknpo3 8 0.15 1 pre_b OUTN VCM
   xmknpo4 8 0.15 1 pre_b OUTN VCM
-  xmspo2 8 0.15 1 p1_b OUTN OUTP
+  xmspo8 8 0.15 1 p1_b OUTP OUTN
+  xmspo9 8 0.15 1 p1_b OUTN OUTP
+  xmspo10 8 0.15 1 p1_b OUTP OUTN
+  xmspo11 8 0.15 1 p1_b OUTN OUTP
+  xmspo12 8 0.15 1 p1_b OUTP OUTN
+  xmspo13 8 0.15 1 p1_b OUTN OUTP
+  xmspo14 8 0.15 1 p1_b OUTP OUTN
   xrpn2 1.68 0.15 1 p1_b gpn vbp2
   xrnn2 1.68 0.15 1 p1_b gnn vbn2
   xmpn 10 0.5 2 gpn VDD OUTN
@@ -295,8 +310,8 @@ trunk 9.0 [list tail [dict get $C2 tail] tail [dict get $C4 tail]]
 # power-down switches. Gates rise to C5, strips fall to C6.
 puts "ota: stage-2 NMOS"
 set yN5 [expr {[lowest $C5] - 1.685}]
-set C6 [channel [expr {$yN5 - 5 - 0.475 - 0.9}] {VSS {vo1p vctl2g} VCM vo1n vbp2 OUTP
-  vbn2 OUTN {gpp gpn} {gnp gnn}}]
+set C6 [channel [expr {$yN5 - 5 - 0.475 - 0.9}] {VSS {vo1p vctl2g} VCM vo1n {gpp gpn}
+  {gnp gnn} vbp2 OUTP vbn2 OUTN}]
 set striptracks $C6
 
 # Place both halves outwards
