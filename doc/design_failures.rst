@@ -277,6 +277,14 @@ Benches for the drawn core
        a microvolt on vgp − vgn moves the outputs by about 0.4 V.
      - ``alter`` takes the vector expressions directly, and the operating
        point is checked a second time.
+   * - The OTA gain rows failed in the OTA's own configuration
+     - A configuration of kind analog judges a row only on drawn cells, and
+       the gain deck biases the OTA from bias_ref and closes it through
+       sc_network, which are schematics.
+     - The gain rows are judged in the whole stage's configuration, where the
+       OTA is its extraction and its neighbours are schematics. The OTA's
+       own configuration keeps the rows of its powered-down coupling deck,
+       which holds the OTA alone.
    * - The model bench failed on a missing scipy
      - ``signoff sim`` was run outside make, without the project's Python
        environment on PATH.

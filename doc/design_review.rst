@@ -178,7 +178,8 @@ goes wrong once the core is drawn, extracted and simulated again.
      - The OTA gain deck runs the switched transient, ties every
        capacitor-held node to its transient value, fails when the operating
        point is more than 5 mV off, and reads the gain there.
-     - ota_gain and ota_gain_swing at every corner on the extraction.
+     - ota_gain and ota_gain_swing at every corner on the extraction, in the
+       whole stage's configuration.
    * - A layout fault that changes no net is never caught
      - A missing source via on a diffusion that a quad unit shares with its
        neighbour leaves every net as it was.
