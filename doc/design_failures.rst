@@ -243,7 +243,10 @@ Drawn core
        mismatch, and 45 mV of common-mode error in the holds after it
      - The output clamps (8/16 µm) pass 0.9 V near threshold at ss_cold and
        could not hold the outputs against the stage's mismatch.
-     - The clamps' PMOS is 32 µm.
+     - Partly fixed. The clamps' PMOS is 32 µm, and the worst sample fell to
+       28.8 mV. In the offset bench's 100 ns forced periods the outputs still
+       end 80 to 120 mV above VCM at ss_cold, and one sample of 30 misses the
+       25 mV row there, which ``signoff/pending`` lists.
    * - vo1 carries 150 fF and each output 110 fF of wiring, against budgets
        of 30 fF and 40 fF
      - The 112 µm vo1 short alone brings 23 fF between the two sides, the MIM

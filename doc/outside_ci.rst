@@ -311,7 +311,8 @@ Offset under mismatch at ss_cold
 --------------------------------
 
 Step ``offset_ss_cold`` runs the offset bench's 30 mismatch samples at ss_cold,
-with the seeds of the CI run at tt. The tt column is that of the README.
+with the seeds of the CI run at tt. The tt column comes from the CI run that
+the README's results come from.
 
 .. list-table::
    :header-rows: 1
@@ -322,15 +323,15 @@ with the seeds of the CI run at tt. The tt column is that of the README.
      - ss_cold
    * - offset at 3σ
      - ≤ 5 mV (stretch)
-     - see the README
+     - 3.18 mV
      - 6.43 mV (samples from −4.56 to 4.38 mV)
    * - gain_error_pct, worst sample
      - ≤ 0.5
-     - see the README
+     - 0.060
      - 0.085
    * - vocm_error_mv, worst sample
      - ≤ 25
-     - see the README
+     - 17.0
      - 28.8 (sample 20), missed, the next worst 15.8
 
 The output common-mode row is missed in one sample, and the offset stretch
@@ -340,8 +341,9 @@ and at ss_cold they end with the outputs 80 to 120 mV above VCM in every
 sample, even those without large mismatch, because the output clamps pass
 0.9 V near threshold. The first holds after READY then carry the loop's
 recovery (sample 20 holds +41, +29, +32, +21, +27 and +15 mV in turn). A
-500 kHz forced reset, which the wake bench uses, ends with the common mode
-within 6 mV at ss_cold, but that reset was not run under mismatch.
+500 kHz forced reset, which the wake bench uses, leaves 4.4 mV of common-mode
+error in the first hold after READY at ss_cold (wake_output_cm), but that
+reset was not run under mismatch.
 
 An earlier run of this step, on the drawn core with a 16 µm output short and
 16 µm output clamps, gave an offset of 39.8 mV at 3σ and a worst common-mode

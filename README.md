@@ -52,40 +52,53 @@ After PD is released the sequencer holds the reset phase for two full sample per
 | phase_gen | `ip/phase_gen.spice` | Pin buffers and a non-overlapping generator for p1, p1e, p2 and the CLK-following q1 and q2, with force and preset handling. |
 | sequencer | `rtl/sequencer.sv` | Counts rising CLK edges after PD release and drives force, preset and READY. Synthesised to sky130_fd_sc_hd and simulated from the kit's cell netlists. |
 
+## Drawn core
+
+The OTA is drawn by one Magic script, `layout/ota.tcl`, which places the kit's device generators at fixed coordinates and wires them on hand-chosen channel tracks and metal3 trunks. The cell is 146.5 µm wide and 253.4 µm tall, mirror-symmetric about a vertical axis. From the top it holds the PMOS row (loads, cascodes, shorts, clamps, output PMOS), the stage-1 NMOS with the input quad in two rows (A B B A over B A A B, a dummy at each end), the stage-2 NMOS row, one tile for each common-mode loop with its switches and its C1 and C2 pairs, then Cbp, Cbn, Cc and the two nulling resistors. Each output runs between the bias lines vbp2 and vbn2, so both couple equally into their level-shifted gates.
+
+![Drawn OTA core](doc/ota_layout.png)
+
+`signoff run signoff/ota.toml` checks it: zero errors in Magic's full rules and in the kit's KLayout deck, an LVS match, and the coupling rows on its C-only extraction. In `signoff/boundswing.toml` the OTA has its layout key, so every bench, the mismatch rows and the model simulate that extraction. The extraction puts 7.2 fF on each summing node and 0.02 fF of net coupling from the outputs to each (row limit 0.1 fF), 150 fF on each vo1 and 155 to 164 fF on each output. The last two exceed the plan's wire budgets of 30 fF and 40 fF, which `signoff/pending` lists. About 55 fF of vo1 and 60 fF of each output are the shorts' own wiring and the MIM plates' edges.
+
 ## Results
 
-Every figure below comes from one `signoff run signoff/boundswing.toml` (the run that `make check` makes, on this release's sources) and is of the schematic, because no block is drawn yet. The verdict of that run was SIGNOFF PASS, but the items of `signoff/pending` remain open, among them the drawn and extracted core that the settling row asks for. Model rows are marked as such, and the noise is an estimate.
+Every figure below comes from one `.ci/run` on a clean clone of this release, which ran `signoff run signoff/ota.toml` and `signoff run signoff/boundswing.toml`. Both ended in SIGNOFF PASS. The items of `signoff/pending` remain open. In the whole-stage rows the OTA is the C-only extraction of its drawn core and the other blocks are schematics ("extracted OTA"). The block rows of bias_ref, sc_network and phase_gen are schematics. Model rows are marked as such, and the noise is an estimate.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Swing for ±0.2 V in (function, function_typical) | 784 to 816 mV | 799.99 | 800.29 | 799.97 | schematic |
-| Settling to 0.1% after a 1.6 Vpp step (settle_time) | ≤ 400 ns | 114.8 | 220.7 | 87.1 | schematic |
-| Closed-loop gain error (gain_error) | ≤ 0.5 % | 0.0017 | 0.036 | 0.0042 | schematic |
-| Output common-mode error (output_cm) | ≤ 25 mV | 4.6 | 2.4 | 5.3 | schematic |
-| Active supply current (active_current) | ≤ 170 µA | 100.1 | | | schematic |
-| Power-down current (sleep_current) | ≤ 2 µA | | | 0.0049 | schematic |
-| Wake from PD release (wake_time) | ≤ 10 µs | 7.11 | 7.20 | 7.09 | schematic |
-| First hold after READY, common mode (wake_output_cm) | ≤ 25 mV | 4.6 | 2.3 | 5.4 | schematic |
-| SFDR at 1.2 Vpp (sfdr) | ≥ 66 dB | 142.6 | 140.2 | 139.6 | model |
-| Model against transistors (model_agreement) | ≤ 1.5 mV | 0.004 | 0.19 | 0.017 | model and schematic |
-| Gain error, 30 mismatch samples (gain_error_mismatch) | ≤ 0.5 % | 0.063 worst | | | schematic |
-| Output common mode, 30 mismatch samples (output_cm_mismatch) | ≤ 25 mV | 12.8 worst | | | schematic |
-| Differential phase margin (phase_margin) | ≥ 60° | 71.9 | 80.1 | 77.7 | schematic |
-| Same, from a 1 mV step in hold (phase_margin_step) | ≥ 60° | 71.3 | 73.7 | 74.5 | schematic |
-| First-stage common-mode margin (phase_margin_cm1) | ≥ 45° | 89.0 | 73.7 | 88.7 | schematic |
-| Second-stage common-mode margin (phase_margin_cm2) | ≥ 45° | 117.7 | 100.7 | 117.0 | schematic |
-| Stability deck operating point against its transient | ≤ 5 mV | 0.06 | 0.58 | 1.07 | schematic |
+| Swing for ±0.2 V in (function, function_typical) | 784 to 816 mV | 799.97 | 799.87 | 799.94 | extracted OTA |
+| Settling to 0.1% after a 1.6 Vpp step (settle_time) | ≤ 400 ns | 124.8 | 229.3 | 114.2 | extracted OTA |
+| Closed-loop gain error (gain_error) | ≤ 0.5 % | 0.0039 | 0.017 | 0.0070 | extracted OTA |
+| Output common-mode error (output_cm) | ≤ 25 mV | 8.1 | 4.6 | 9.4 | extracted OTA |
+| Active supply current (active_current) | ≤ 170 µA | 100.6 | | | extracted OTA |
+| Power-down current (sleep_current) | ≤ 2 µA | | | 0.0053 | extracted OTA |
+| Wake from PD release (wake_time) | ≤ 10 µs | 7.13 | 7.21 | 7.10 | extracted OTA |
+| First hold after READY, common mode (wake_output_cm) | ≤ 25 mV | 7.5 | 4.4 | 9.0 | extracted OTA |
+| SFDR at 1.2 Vpp (sfdr) | ≥ 66 dB | 138.0 | 136.2 | 134.5 | model, extracted OTA |
+| Model against transistors (model_agreement) | ≤ 1.5 mV | 0.015 | 0.069 | 0.044 | model and extracted OTA |
+| Gain error, 30 mismatch samples (gain_error_mismatch) | ≤ 0.5 % | 0.060 worst | | | extracted OTA |
+| Output common mode, 30 mismatch samples (output_cm_mismatch) | ≤ 25 mV | 17.0 worst | | | extracted OTA |
+| OTA open-loop gain at the hold operating point (ota_gain) | ≥ 74 dB | 106.7 | 105.5 | 103.8 | extracted OTA |
+| Same, with the outputs near ±0.77 V (ota_gain_swing) | ≥ 74 dB | 106.4 | 105.2 | 103.5 | extracted OTA |
+| Differential phase margin (phase_margin) | ≥ 60° | 64.0 | 70.9 | 72.5 | extracted OTA |
+| Same, from a 1 mV step in hold (phase_margin_step) | ≥ 60° | 65.6 | 73.0 | 71.2 | extracted OTA |
+| First-stage common-mode margin (phase_margin_cm1) | ≥ 45° | 89.1 | 73.7 | 88.6 | extracted OTA |
+| Second-stage common-mode margin (phase_margin_cm2) | ≥ 45° | 121.2 | 103.0 | 120.8 | extracted OTA |
+| Stability deck operating point against its transient | ≤ 5 mV | 1.62 | 0.70 | 1.54 | extracted OTA |
+| Net coupling from the outputs to vgp and vgn (coupling_vgp, coupling_vgn) | ≤ 0.1 fF | 0.020 | 0.020 | 0.019 | extracted OTA alone |
+| Capacitance of vgp and vgn (summing_node_load) | ≤ 170 fF | 166.1 | 168.5 | 164.7 | extracted OTA alone |
 | Reference current after a slow ramp (startup_ramp) | ≥ 1 µA | 4.95 | 3.43 | 6.97 | schematic |
 | Reference start-up from PD release (startup_time, startup_time_plan) | ≤ 5 µs, ≤ 2 µs | 0.57 | 1.36 | 0.37 | schematic |
-| Bottom-plate and input switch resistance, 0.75 to 1.05 V | ≤ 5 kΩ | 0.47, 0.48 | 0.51, 0.52 | 0.44, 0.44 | schematic |
+| Bottom-plate and input switch resistance, 0.75 to 1.05 V | ≤ 5 kΩ | 0.49, 0.50 | 0.54, 0.55 | 0.46, 0.46 | schematic |
+| Largest drain-source and gate voltage in the bootstrap (bootstrap_vds, bootstrap_gate) | ≤ 2.05 V | 1.85, 1.82 | 1.68, 1.68 | 2.01, 2.00 | schematic |
 | CLK fall to p2 (hold_delay) | ≤ 15 ns | 7.1 | 9.9 | 5.6 | schematic |
-| DAC holds the previous sample (dac_previous) | −808 to −792 mV | −800.9 | −800.8 | −801.3 | schematic |
+| DAC holds the previous sample (dac_previous) | −808 to −792 mV | −800.9 | −800.4 | −801.3 | extracted OTA |
 | Sequencer bench failures and unknown outputs | 0 | 0, 0 | | | RTL and gate netlist in Icarus |
 | Flow violations, setup and hold slack with 5% derate | 0, ≥ 0 ns | 0, 799.2, 0.234 | | | stock flow, slow and fast Liberty |
-| Input-referred noise (stretch) | ≤ 150 µV | 145.4 | 96.1 | 183.5, missed | model estimate |
-| Input offset at 3σ, 30 samples (stretch) | ≤ 5 mV | 3.52 | | | schematic |
+| Input-referred noise (stretch) | ≤ 150 µV | 146.2 | 96.3 | 182.5, missed | model estimate, extracted OTA |
+| Input offset at 3σ, 30 samples (stretch) | ≤ 5 mV | 3.18 | | | extracted OTA |
 
-One whole-circuit run at tt (the settle bench, 13.1 µs of transient) takes about 100 s on one core. A mismatch sample of the offset bench takes 60 to 100 s, more than the 40 s budgeted for a sample, so its 30 samples take about 5 minutes on 8 cores. The whole `signoff run` took 10 minutes on 8 cores, and `.ci/run` adds the Python environment.
+The same CI run took 7 minutes 12 seconds on 8 cores, from installing the packages to printing the open items. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `doc/outside_ci.rst` records its figures.
 
 ## Getting started
 
