@@ -132,7 +132,7 @@ A second reading of the architecture and the specification raised two more cases
 Review of the drawn core
 ------------------------
 
-Before the OTA was drawn, the plan was read once more with the circuit as built, for what
+Before the OTA was drawn, the architecture was read once more with the circuit as built, for what
 goes wrong once the core is drawn, extracted and simulated again.
 
 .. list-table::

@@ -335,15 +335,14 @@ the README's results come from.
      - 28.8 (sample 20), missed, the next worst 15.8
 
 The output common-mode row is missed in one sample, and the offset stretch
-row is missed at ss_cold. Both are listed in ``signoff/pending``. Part of the
-common-mode error comes from the bench. Its forced periods are 100 ns long,
-and at ss_cold they end with the outputs 80 to 120 mV above VCM in every
-sample, even those without large mismatch, because the output clamps pass
-0.9 V near threshold. The first holds after READY then carry the loop's
-recovery (sample 20 holds +41, +29, +32, +21, +27 and +15 mV in turn). A
-500 kHz forced reset, which the wake bench uses, leaves 4.4 mV of common-mode
-error in the first hold after READY at ss_cold (wake_output_cm), but that
-reset was not run under mismatch.
+row is missed at ss_cold. Both are listed in ``signoff/pending``. At ss_cold
+the outputs end the forced reset 80 to 120 mV above VCM in every sample,
+because the output clamps pass 0.9 V near threshold there. preset still
+leaves each sense capacitor at its final charge, and the other 29 samples
+stay within 15.8 mV in every hold, but in sample 20 the second loop takes
+several periods to converge (its holds read +41, +29, +32, +21, +27 and +15 mV in
+turn). Without mismatch the wake bench leaves 4.4 mV in the first hold after
+READY at ss_cold (wake_output_cm).
 
 An earlier run of this step, on the drawn core with a 16 µm output short and
 16 µm output clamps, gave an offset of 39.8 mV at 3σ and a worst common-mode

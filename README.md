@@ -58,7 +58,7 @@ The OTA is drawn by one Magic script, `layout/ota.tcl`, which places the kit's d
 
 ![Drawn OTA core](doc/ota_layout.png)
 
-`signoff run signoff/ota.toml` checks it: zero errors in Magic's full rules and in the kit's KLayout deck, an LVS match, and the coupling rows on its C-only extraction. In `signoff/boundswing.toml` the OTA has its layout key, so every bench, the mismatch rows and the model simulate that extraction. The extraction puts 7.2 fF on each summing node and 0.02 fF of net coupling from the outputs to each (row limit 0.1 fF), 150 fF on each vo1 and 155 to 164 fF on each output. The last two exceed the plan's wire budgets of 30 fF and 40 fF, which `signoff/pending` lists. About 55 fF of vo1 and 60 fF of each output are the shorts' own wiring and the MIM plates' edges.
+`signoff run signoff/ota.toml` checks it: zero errors in Magic's full rules and in the kit's KLayout deck, an LVS match, and the coupling rows on its C-only extraction. In `signoff/boundswing.toml` the OTA has its layout key, so every bench, the mismatch rows and the model simulate that extraction. The extraction puts 7.2 fF on each summing node and 0.02 fF of net coupling from the outputs to each (row limit 0.1 fF), 150 fF on each vo1 and 155 to 164 fF on each output. The last two exceed the architecture's wire budgets of 30 fF and 40 fF, which `signoff/pending` lists. About 55 fF of vo1 and 60 fF of each output are the shorts' own wiring and the MIM plates' edges.
 
 ## Results
 
