@@ -9,7 +9,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import MeasureError, read_waveforms  # noqa: E402
+from model import spice  # noqa: E402
 
 # Terminal names of the kit's devices, in netlist order
 TERMINALS = {
@@ -27,38 +29,11 @@ PAIRS = {
 
 # Read the netlists
 
-def read_cards(text):
-    """Lines of a SPICE netlist with continuations joined, comments dropped, lower case."""
-    cards = []
-    for line in text.lower().splitlines():
-        line = line.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not cards:
-                raise MeasureError("a continuation line comes first")
-            cards[-1] += " " + line[1:].strip()
-        else:
-            cards.append(line.strip())
-    return cards
-
-
 def read_subcircuits(texts):
-    """Subcircuits by name: their ports and the instance cards inside them."""
-    found = {}
-    for text in texts:
-        open_name = None
-        for card in read_cards(text):
-            words = card.split()
-            if words[0] == ".subckt":
-                open_name = words[1]
-                ports = [word for word in words[2:] if "=" not in word]
-                found[open_name] = {"ports": ports, "cards": []}
-            elif words[0] == ".ends":
-                open_name = None
-            elif open_name is not None and words[0].startswith("x"):
-                found[open_name]["cards"].append(words)
-    return found
+    """Subcircuits by name: their ports and the instance cards inside them, as lists of words."""
+    found = spice.subcircuits("\n".join(texts))
+    return {name: {"ports": ports, "cards": [card.split() for card in cards if card.startswith("x")]}
+            for name, (ports, cards) in found.items()}
 
 
 def instance_nets(words):
@@ -111,7 +86,8 @@ def find_instance(subcircuits, parent, cell):
 
 def top_instance(text, cell):
     """Nets and name of the instance of cell at the top of a bench."""
-    hits = [card.split() for card in read_cards(text) if card.startswith("x") and instance_nets(card.split())[1] == cell]
+    cards = [card.lower().split() for card in spice.cards(text)]
+    hits = [words for words in cards if words[0].startswith("x") and instance_nets(words)[1] == cell]
     if len(hits) != 1:
         raise MeasureError(f"the bench holds {len(hits)} instances of {cell}, not one")
     return instance_nets(hits[0])[0], hits[0][0]

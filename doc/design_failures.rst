@@ -288,6 +288,11 @@ Benches for the drawn core
        OTA is its extraction and its neighbours are schematics. The OTA's
        own configuration keeps the rows of its powered-down coupling deck,
        which holds the OTA alone.
+   * - The stability deck's operating-point check read 4.06 mV instead of
+       1.63 mV at tt, with every phase margin unchanged
+     - PD was fed through 1 kΩ, as in the OTA gain deck, once both decks took
+       their common circuit from one file. The cause was not isolated.
+     - The stability deck keeps PD tied directly to ground, as before.
    * - The model bench failed on a missing scipy
      - ``signoff sim`` was run outside make, without the project's Python
        environment on PATH.

@@ -1,0 +1,37 @@
+* Hold-state circuit around the OTA
+
+* Supply, reference and pins
+vdd VDD 0 {vdd}
+vcm_src vcm_src 0 0.9
+rvcm vcm_src VCM 100
+vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n 0.998u 2u)
+rclk clk_src CLK 1k
+
+* Drive force and preset as the sequencer does after a wake
+* force rises only after t = 0, because every operating point of the decks takes the
+* sources' values at t = 0 and must find the hold state.
+vforce force_src 0 pulse(0 {vdd} 1n 2n 2n 5u 1)
+rforce force_src force 1k
+vpreset preset_src 0 pwl(0 0 3.002u 0 3.004u {vdd} 5.002u {vdd} 5.004u 0)
+rpreset preset_src preset 1k
+vin_p inp_src 0 0.9
+vin_n inn_src 0 0.9
+rinp inp_src INP 1k
+rinn inn_src INN 1k
+
+* Phases, bias lines and sampling network around the OTA
+* Cf closes on fbp and fbn, which each deck joins to OUTP and OUTN through its own sources.
+xphase VDD 0 CLK PD force preset clk_buf pd_buf pd_b p1 p1_b p1e p1e_b p2 p2_b q1 q1_b q2 q2_b
++ pre pre_b phase_gen
+xbias VDD 0 pd_buf pd_b vbn vcasn vcasp vbp vbp2 vbn2 vcmfb1_ref vcmfb2_ref bias_ref
+xnetwork VDD 0 INP INN VCM vgp vgn fbp fbn q1 q1_b p1e p1e_b p2 p2_b sc_network
+
+* Next stage, SAR switch closed and its DAC
+vdac_on dac_gate 0 {vdd}
+vdac_off dac_gate_b 0 0
+xsw_pn OUTP dac_gate DACP 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsw_pp OUTP dac_gate_b DACP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsw_nn OUTN dac_gate DACN 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsw_np OUTN dac_gate_b DACN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdac_p DACP 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+xdac_n DACN 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
