@@ -9,7 +9,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all venv sequencer netlists layout lvs pex picture typ corners wake crossings check test logic pending
+.PHONY: all venv sequencer netlists layout lvs pex picture typ corners model wake crossings datasheet check test logic pending
 
 all: netlists
 
@@ -71,6 +71,11 @@ corners: netlists $(PYTHON)
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
+# Model bench at one corner, its figures and fitted parameters
+model: netlists $(PYTHON)
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+	$(PYTHON) model/summary.py build/model/$(CORNER)/spec/model/$(CORNER)/model.json
+
 # Wake bench at every corner
 wake: netlists $(PYTHON)
 	@for corner in tt ss_cold ff_hot; do \
@@ -101,6 +106,20 @@ crossings: netlists $(PYTHON)
 	step stability $(CROSSINGS) stability --corner $(CROSSING_CORNERS) -j 4; \
 	if [ -n "$$failed" ]; then echo "crossings: missed or failed in$$failed"; exit 1; fi; \
 	echo "crossings: every step met its rows"
+
+# Datasheet tables and typical curves, from one sign-off run of the rows of both configurations
+# The table names that run by its date and the commit of its sources.
+DATASHEET_RUN = the sign-off rows of make datasheet on $(shell date -u +%Y-%m-%d), sources of commit \
+	$(shell git describe --always --dirty)
+
+datasheet: netlists picture $(PYTHON)
+	signoff run signoff/ota.toml --only spec
+	signoff run $(CONFIG) --only spec
+	$(PYTHON) scripts/datasheet_table.py --run "$(DATASHEET_RUN)" \
+		--config $(CONFIG) --config signoff/ota.toml \
+		--values build/signoff/boundswing/spec/values.csv --values build/signoff/ota/spec/values.csv \
+		--run-folder build/signoff/boundswing doc/characteristics.rst
+	$(PYTHON) scripts/datasheet_curves.py build/signoff/boundswing doc
 
 # Logic bench in Icarus
 logic: sequencer

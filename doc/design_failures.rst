@@ -297,3 +297,41 @@ Benches for the drawn core
      - ``signoff sim`` was run outside make, without the project's Python
        environment on PATH.
      - Run it through make, or with ``build/venv/bin`` on PATH.
+
+Input-noise attempts
+--------------------
+
+None of these attempts is in the release. The runs outside CI give their
+figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Cs and Cf 2.5 times larger left 57.1° of phase margin at tt
+     - Cf behind the summing node adds about 0.3 pF to each output, which
+       lowers the second pole.
+     - 35 µA a side in the output stage gave 64.1°. A 5 kΩ nulling resistor
+       gave 63.9° but needs the drawn core changed.
+   * - Twice the stage-1 current at the same Cc raised the hold noise
+     - The input quad sits in moderate inversion, so its gm grows more
+       slowly than the current, and the wider closed-loop band adds more
+       noise than the lower input density removes.
+     - Cc is scaled with the current, never the current alone.
+   * - Three times the stage-1 current broke the headroom rule at ss_cold
+     - The quad at three times the current density drops the tail node to
+       about 0.12 V against a tail Vdsat of 0.06 to 0.1 V.
+     - Two times, with the tail node at 0.18 V.
+   * - Twice the stage-1 current left the loads 55 mV from triode at ss_cold,
+       and the model's tied operating point failed there
+     - The PMOS cascodes at twice the current density took 40 mV more Vsg out
+       of the loads' Vsd.
+     - The PMOS cascodes were doubled with the loads (82 mV margin).
+   * - Wider tail halves took summing_node_load to 171.1 fF
+     - The tail node's junction capacitance reaches vgp and vgn through the
+       quad's Cgs, and the coupling deck powers the OTA down, so the tail
+       floats.
+     - The tail keeps its width and the vbn line is fed twice the current.

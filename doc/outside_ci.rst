@@ -397,3 +397,215 @@ kit on this machine ships models only. The SkyWater SKY130 PDK documentation
 range as VDS and VGS from 0 to 1.95 V, which the specification's own 1.98 V
 supply already exceeds by 30 mV. No breakdown figure for the junction was
 found, so its margin stays an open reliability question.
+
+Input-noise attempts
+--------------------
+
+The stretch row input_noise (150 µV) is missed at ff_hot. The model's
+estimate on the extracted OTA gives 146.2, 96.3 and 182.5 µV at tt, ss_cold
+and ff_hot (the CI run of commit 21babcf). Three attempts were
+made, each on a clone of the sources and measured with ``signoff sim`` at one
+corner at a time. None of them is in this release.
+
+The estimate adds the sampled kT/C of Cs, Cf and the OTA's input capacitance
+to the hold part, the ``.noise`` of the hold state at the DAC. With the
+specified 1 pF sampling and 0.25 pF feedback capacitors the kT/C part alone
+is 126.5 µV at ff_hot (85 °C and the low MIM corner), so the hold part would
+have to fall from 131.6 to 80.6 µV. ngspice's per-device noise of the
+model's noise deck splits the hold part as follows.
+
+.. list-table:: Hold part of the noise, share of its power
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ff_hot
+   * - Hold part, input-referred
+     - 99.0 µV
+     - 131.6 µV
+   * - Input quad (flicker's share of it)
+     - 80.0% (31%)
+     - 77.4% (22%)
+   * - Stage-1 PMOS loads
+     - 8.6%
+     - 8.4%
+   * - Output NMOS
+     - 4.7%
+     - 7.7%
+   * - Output PMOS
+     - 1.2%
+     - 2.1%
+   * - SAR switch on the DAC
+     - 3.5%
+     - 2.0%
+   * - Bottom-plate switches
+     - 1.3%
+     - 1.4%
+   * - Cascodes, common-mode loops, bias_ref, nulling resistors
+     - under 0.2%
+     - under 0.2%
+
+The hold part is 1.33 times larger at ff_hot than at tt. The temperature
+(358 K against 300 K) and the low MIM corner of Cc (0.534 pF) explain that
+ratio through kT/(βCc). The current rises 35% at ff_hot, but the quad's
+gm/Id falls from 21.3 to 18.2 V⁻¹, so its gm rises only 15% while the
+closed-loop band grows from 13.1 to 21.1 MHz. The quad's flicker reaches its
+thermal floor only near 1 to 3 MHz, and about 51 µV of the hold part (mostly
+that flicker, below 1 MHz) and 19 µV (above 100 MHz) do not depend on Cc.
+
+.. list-table:: Attempts
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Attempt
+     - Change
+     - Figures
+   * - 1. Larger capacitors
+     - Cs and Cf 2.5 times larger (8 + 2 units of 0.3125 pF a side), top-plate
+       reset gates 32 µm, wire estimates scaled. sc_network schematic, OTA
+       extracted.
+     - Noise 146.2 µV at ff_hot (kT/C 77.1, hold 124.2). Settling 216.4 ns at
+       ss_cold, 157.4 ns at tt. Phase margin 57.1° at tt (57.8° from the
+       step), below its 60° row, because Cf adds about 0.3 pF to each output.
+   * - 2. Larger capacitors and output current
+     - Attempt 1 with 35 µA a side in the output stage (the vbp2 and vbn2
+       branches of bias_ref at 1.4 times their current).
+     - Noise 113.7, 65.0 and 145.6 µV at tt, ss_cold and ff_hot. Settling
+       120.4, 220.9 and 90.9 ns. Active current 130.8 µA. Phase margin 64.1,
+       72.1 and 80.5°. Every other locked row that was rerun was met, and
+       30 mismatch samples at tt gave 3.40 mV of offset at 3σ. Not in the
+       release, because it changes the specification's 1 pF sampling and
+       0.25 pF feedback capacitors and loads your input with 2.5 pF a side.
+   * - 3. Larger Cc and stage-1 current, specified capacitors
+     - Cc 1.2 pF a side (two MIM units), stage-1 tail 2 × 20 µA (vbn fed
+       2.5 µA), stage-1 loads and PMOS cascodes twice as wide, drawn and
+       extracted (cell 181.1 × 273.0 µm, DRC and LVS clean).
+     - Noise 135.7, 95.9 and 166.1 µV (ff_hot: kT/C 126.8, hold 107.2).
+       Settling 229.5 ns at ss_cold and 128.1 ns at tt. Active current
+       124.2 µA. Phase margin 70.1° at tt. Output common mode 1 to 2 mV
+       worse at every corner. Not in the release, because the row is still
+       missed and the change costs 24 µA, a third more area and margin on
+       the output common mode, which is already short under mismatch at
+       ss_cold.
+
+Raising the stage-1 current at a fixed Cc made the noise worse in a trial on
+the schematic, because the quad sits in moderate inversion and the band grows
+faster than its gm. Scaling the stage-1 current three times breaks the
+headroom rule at ss_cold (tail node near 0.12 V). An estimate from trials on
+the schematic puts four times Cc and four times the stage-1 current at about
+91 µV of hold noise and 155 µV in all, at about 175 µA of supply current,
+over the 170 µA row. Less flicker needs a larger quad, which the summing-node
+load row (at most 170 fF, now 168.5 fF) does not allow. Within the specified
+capacitors the row is therefore out of reach, and it stays listed in
+``signoff/pending`` with the release's 182.5 µV at ff_hot. The best figure
+within the specified capacitors is attempt 3's 166.1 µV.
+
+Distortion record
+-----------------
+
+The model's SFDR row is judged on the model, so its distortion must follow
+the transistors. ``model/record.py`` runs the whole circuit on a coherent
+sine of 64 holds (7 cycles, 1.2 Vpp differential output, twelve leading holds
+discarded) and the model on the same levels, as the bench ``record`` of
+``benches/crossings.toml``. Each record below is one ``signoff sim
+benches/crossings.toml record --corner C`` run on the extracted OTA with the
+model of this release, one corner at a time.
+
+.. list-table:: 64-hold records (dB from the fundamental)
+   :header-rows: 1
+
+   * - Corner
+     - HD3, transistors
+     - SFDR, transistors
+     - Floor of the record
+     - HD3, model
+     - SFDR, model
+   * - tt
+     - −117.1
+     - 113.2
+     - −113.2
+     - −138.0
+     - 138.0
+   * - ss_cold
+     - −101.9
+     - 101.9
+     - −103.2
+     - −97.9
+     - 97.9
+   * - ff_hot
+     - −115.7
+     - 112.5
+     - −112.5
+     - −134.5
+     - 134.5
+
+The floor is the largest bin that is neither the fundamental nor harmonics 2
+to 5. At tt and ff_hot the third harmonic lies below it, so the record only
+shows that the SFDR is above 112 dB, and the model agrees with that bound.
+At ss_cold the model's third harmonic is 4.0 dB above the transistors', more
+than the 3 dB aimed at, and the record resolves that harmonic to about ±3 dB
+(it stands 1.3 dB above the floor, and a maximum step of 0.5 ns instead of
+2 ns moves single bins by up to −110 dB). This stays listed in
+``signoff/pending``. An earlier reading of −89 dB at ss_cold was not
+reproduced: this release gives −102.2 dB with the default tolerances and
+−101.5 dB with reltol = 1e-4.
+
+The mechanism was found by replacing one part at a time with an ideal one in
+scratch copies of the netlists, at ss_cold:
+
+.. list-table:: 64-hold records at ss_cold with one part made ideal
+   :header-rows: 1
+
+   * - Variant
+     - HD3 (dB)
+     - SFDR (dB)
+     - Floor (dB)
+   * - none, reltol 1e-3, maximum step 2 ns
+     - −102.2
+     - 102.2
+     - −103.1
+   * - reltol 1e-4
+     - −101.5
+     - 101.5
+     - −102.9
+   * - maximum step 0.5 ns
+     - −101.5
+     - 101.0
+     - −102.8
+   * - ideal top-plate reset gates
+     - −99.7
+     - 99.7
+     - −102.8
+   * - ideal SAR switch
+     - −108.0
+     - 108.0
+     - −111.7
+   * - ideal SAR switch and top-plate reset gates
+     - −107.5
+     - 107.5
+     - −112.9
+   * - ideal SAR switch, input and bottom-plate switches
+     - −105.6
+     - 105.6
+     - −105.6
+
+Only the SAR switch moves the spurs and the floor. The bench's switch (NMOS
+1/0.15 µm beside PMOS 2/0.15 µm) measures about 791 kΩ at 0.9 V at ss_cold,
+where both devices are in weak inversion, and 6.5 kΩ at ±0.3 V. When the
+outputs end near 0.9 V, the 1.13 pF DAC is still 40 to 116 mV from the output
+at the end of the hold and still draws current, which the stage's closed-loop
+output impedance turns into an error of the held output. A 27-hold run over
+every pair of five input levels fitted the held error as
+−4.33·10⁻⁴·v + 1.41·10⁻⁴·v³ + 9.0·10⁻⁵·p − 2.6·10⁻⁵·p³ (v the present and p
+the previous output), whose cubic terms give −134 and −113 dB, so neither
+the present input nor the previous output explains the spurs.
+
+The model now carries the DAC behind its switch. Each side's DAC follows
+C·dv/dt = G(v_out, v_dac)·(v_out − v_dac), with G the switch's conductance
+from a DC sweep of the fixture's switch at the corner, and the DAC's current
+meets the closed-loop output impedance (R + sL) ∥ Rs, fitted to an AC run of
+the hold state with the switch open (4.0 Ω, 114 µH and 3.74 kΩ at ss_cold,
+within 0.7% up to 3.2 MHz). A current injected into the whole circuit moved
+the held output by −8.40 µV against −8.4 µV predicted. At tt (10 kΩ at
+0.9 V) and ff_hot (2 kΩ) the DAC settles within the hold and the term
+vanishes.

@@ -2,6 +2,7 @@
 # Model bench of the boundswing stage
 
 import dataclasses
+import json
 import os
 import sys
 import time
@@ -127,6 +128,23 @@ def check_operating_point(operating, values, name, limit=5e-3):
                                    f"the transient {held:.4f} V")
 
 
+def switch_run(corner, folder, fixture_text):
+    report("SAR switch: DC sweep of its current over the mean and difference of its terminals")
+    spice.run(decks.switch_deck(corner["SIGNOFF_HEADER"], fixture_text), "switch", folder)
+    columns = spice.read_table(folder / "switch.dat", ["v(mean)", "v(half)", "i(vprobe)"])
+    return fit.switch_conductance(columns["v(mean)"], columns["v(half)"], columns["i(vprobe)"])
+
+
+def impedance_run(corner, folder, top_text, fixture_text, values, following):
+    report("output impedance: AC run of the hold state, SAR switch open")
+    text = spice.run(decks.impedance_deck(corner["SIGNOFF_HEADER"], corner["netlists"], top_text, fixture_text,
+                                          values, following), "impedance", folder, minutes=2)
+    check_operating_point(spice.need(spice.read_values(text), ["op_outp", "op_outn"], "impedance"), values,
+                          "impedance")
+    columns = spice.read_table(folder / "impedance.dat", ["frequency", "resistance", "reactance"])
+    return fit.fit_output_impedance(columns["frequency"], columns["resistance"], columns["reactance"])
+
+
 def noise_run(corner, folder, top_text, fixture_text, values, following):
     report("noise: .noise of the hold state, an estimate")
     text = spice.run(decks.noise_deck(corner["SIGNOFF_HEADER"], corner["netlists"], top_text, fixture_text,
@@ -139,13 +157,13 @@ def noise_run(corner, folder, top_text, fixture_text, values, following):
 
 # Whole circuit
 
-def whole_run(corner, folder):
-    holds = decks.hold_schedule(WHOLE_LEVELS, FIRST_HOLD)
+def whole_run(corner, folder, levels=WHOLE_LEVELS, name="whole", minutes=5):
+    holds = decks.hold_schedule(levels, FIRST_HOLD)
     stop = holds.falls[-1] + decks.PERIOD / 2
     report(f"whole circuit: {len(holds.falls)} holds to {stop * 1e6:g} us")
-    deck = decks.whole_deck(corner["SIGNOFF_HEADER"], corner["netlists"], FIXTURE, holds, stop)
-    spice.run(deck, "whole", folder)
-    columns = spice.read_table(folder / "whole.dat", ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(ready)"])
+    deck = decks.whole_deck(corner["SIGNOFF_HEADER"], corner["netlists"], FIXTURE, holds, stop, name)
+    spice.run(deck, name, folder, minutes=minutes)
+    columns = spice.read_table(folder / f"{name}.dat", ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(ready)"])
     if columns["v(ready)"][-1] < float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2:
         raise figures.MeasureError("whole circuit: READY never rose")
     check_inputs(columns, holds, "whole circuit")
@@ -189,7 +207,8 @@ def build_stage(corner, folder):
     if missing:
         raise spice.SimulationError(f"no net {missing[0]} for its tie; inside ota it must be a labelled net")
     sampling, feedback = spice.capacitor_units(netlist)
-    units = sorted(set(sampling + feedback))
+    _, dac_size = decks.sar_switch(fixture_text)
+    units = sorted(set(sampling + feedback + [dac_size]))
     devices = spice.gate_devices(netlist)
 
     # Simulate the blocks at this corner
@@ -200,6 +219,8 @@ def build_stage(corner, folder):
     cs = sum(unit[size] for size in sampling)
     cf, cin = with_wires(netlist, sum(unit[size] for size in feedback), cin)
     output_noise = noise_run(corner, folder, top_text, fixture_text, values, following)
+    resistance, inductance, shunt = impedance_run(corner, folder, top_text, fixture_text, values, following)
+    switch = switch_run(corner, folder, fixture_text)
 
     # Fit the settling and the output common mode
     base = model.Stage(cs=cs, cf=cf, cin=cin, transfer=transfer, temperature=float(corner["SIGNOFF_TEMP"]),
@@ -211,12 +232,15 @@ def build_stage(corner, folder):
     cm = np.array([figures.value_at(columns["time"], (columns["v(outp)"] + columns["v(outn)"]) / 2, end)
                    for end in holds.ends()])
 
-    # Fit what the reset leaves of the previous sample
+    loaded = dataclasses.replace(base, **settling, common_mode=fit.fit_common_mode(ends, cm, decks.VCM),
+                                 dac=unit[dac_size], switch=switch, output_resistance=resistance,
+                                 output_inductance=inductance, output_shunt=shunt, vcm=decks.VCM)
+
+    # Fit what the reset leaves of the previous sample, once the DAC's own pull is taken out
     previous = np.array([record["previous"] for record in records])
-    errors = ends - model.settled_output(base, holds.levels)
+    errors = ends - model.end_of_hold(loaded, holds.levels, previous=previous[0])
     memory, memory_residual = fit.fit_memory(previous, errors)
-    stage = dataclasses.replace(base, **settling, memory=memory, common_mode=fit.fit_common_mode(ends, cm, decks.VCM),
-                                ota_noise=output_noise / base.ideal_gain)
+    stage = dataclasses.replace(loaded, memory=memory, ota_noise=output_noise / base.ideal_gain)
 
     report(f"Cs {cs * 1e12:.4f} pF, Cf {cf * 1e12:.4f} pF, Cin {cin * 1e15:.1f} fF")
     report("output common mode {:+.2f}, {:+.2f} and {:+.2f} mV from VCM at 0, +0.8 and -0.8 V".format(
@@ -225,6 +249,12 @@ def build_stage(corner, folder):
            f"fitted within {memory_residual * 1e3:.3f} mV")
     gains = model.open_loop_gain(stage, [0.0, 0.6, -0.6])
     report("OTA gain {:.1f} dB at 0 V, {:.1f} and {:.1f} dB at +0.6 and -0.6 V".format(*(20 * np.log10(gains))))
+    report("SAR switch {:.0f} kohm at VCM, {:.1f} kohm at VCM +-0.3 V, DAC {:.3f} pF".format(
+        1e-3 / float(switch.conductance(decks.VCM, decks.VCM)),
+        1e-3 / float(np.mean(switch.conductance([decks.VCM + 0.3, decks.VCM - 0.3], [decks.VCM + 0.3, decks.VCM - 0.3]))),
+        stage.dac * 1e12))
+    report(f"output impedance in hold {resistance:.1f} ohm and {inductance * 1e6:.1f} uH, "
+           f"shunt {shunt * 1e-3:.2f} kohm")
     report(f"settling from {stage.start * 1e9:.1f} ns, {stage.omega / 2 / np.pi / 1e6:.1f} MHz, zeta {stage.zeta:.2f}, "
            f"slew {stage.slew / 1e6:.0f} V/us, DAC share {stage.dac_share:.3f}, "
            f"rms error {rms * 100:.1f}% of the step")
@@ -233,6 +263,45 @@ def build_stage(corner, folder):
     predicted = model.end_of_hold(stage, holds.levels, previous=records[0]["previous"])
     report(f"block run against the model: largest difference {figures.largest_difference(predicted, ends) * 1e3:.3f} mV")
     return stage
+
+
+def summary(corner, stage, agreement, sfdr, noise, record):
+    """Figures, parameters with their units, noise parts and the sine's held outputs, for model.json."""
+
+    def entry(value, unit):
+        return {"value": value, "unit": unit}
+
+    def polynomial(coefficients, unit):
+        return {"value": [float(value) for value in coefficients], "unit": unit}
+
+    return {
+        "corner": corner,
+        "figures": {"agreement_mv": agreement * 1e3, "sfdr_db": sfdr, "noise_uv": noise * 1e6},
+        "parameters": {
+            "cs": entry(stage.cs, "F"),
+            "cf": entry(stage.cf, "F"),
+            "cin": entry(stage.cin, "F"),
+            "transfer": polynomial(stage.transfer, "V/V^k, OTA input against the settled output"),
+            "start": entry(stage.start, "s"),
+            "natural_frequency": entry(stage.omega / (2 * np.pi), "Hz"),
+            "zeta": entry(stage.zeta, "1"),
+            "slew": entry(stage.slew, "V/s"),
+            "dac_share": entry(stage.dac_share, "1"),
+            "memory": entry(stage.memory, "V/V"),
+            "common_mode": polynomial(stage.common_mode, "V/V^k, output common mode minus VCM"),
+            "dac": entry(stage.dac, "F"),
+            "switch_resistance_at_vcm": entry(float(1 / stage.switch.conductance(stage.vcm, stage.vcm)), "ohm"),
+            "output_resistance": entry(stage.output_resistance, "ohm"),
+            "output_inductance": entry(stage.output_inductance, "H"),
+            "output_shunt": entry(stage.output_shunt, "ohm"),
+            "ota_noise": entry(stage.ota_noise, "V rms, input-referred"),
+        },
+        "noise_uv": {"sampled_ktc": model.sampling_noise(stage) * 1e6, "ota_in_hold": stage.ota_noise * 1e6,
+                     "total": noise * 1e6, "estimate": True},
+        "reset_memory": entry(stage.memory, "V/V of the previous held output"),
+        "sine": {"count": SINE_COUNT, "cycles": SINE_CYCLES, "input_amplitude": entry(SINE_AMPLITUDE, "V"),
+                 "held_output": entry([float(value) for value in record], "V")},
+    }
 
 
 def main():
@@ -254,12 +323,19 @@ def main():
         # Run a coherent sine through the model
         report(f"spectrum: {SINE_COUNT} coherent samples, {SINE_CYCLES} cycles, {2 * SINE_AMPLITUDE * 4:.1f} Vpp out")
         sine = figures.coherent_sine(SINE_COUNT, SINE_CYCLES, SINE_AMPLITUDE)
-        record = model.end_of_hold(stage, sine, previous=model.settled_output(stage, sine[-1]))
+        record = model.end_of_hold(stage, sine, periodic=True)
         sfdr = figures.sfdr_db(record, SINE_CYCLES)
+        report("spectrum: HD2 {:.1f}, HD3 {:.1f}, HD5 {:.1f} dB".format(
+            *(figures.harmonic_db(record, SINE_CYCLES, order) for order in (2, 3, 5))))
 
         # Add the noise in power
         report(f"noise estimate: kT/C {model.sampling_noise(stage) * 1e6:.1f} uV, OTA in hold {stage.ota_noise * 1e6:.1f} uV")
         noise = model.input_noise(stage)
+
+        # Keep the parameters and the sine for plots
+        path = folder / "model.json"
+        path.write_text(json.dumps(summary(corner["SIGNOFF_CORNER"], stage, agreement, sfdr, noise, record), indent=1))
+        report(f"parameters and the {SINE_COUNT} held outputs written to {path.name}")
     except (spice.SimulationError, fit.FitError, figures.MeasureError, ValueError, OSError) as error:
         report(f"failed: {error}")
         return 1

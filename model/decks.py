@@ -59,10 +59,11 @@ def clock_source(static=False):
     return f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_RISE:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})"
 
 
-def dac_sources(static=False):
+def dac_sources(static=False, closed=True):
     """Gate drives of the SAR switch, closed DAC_CLOSE after each CLK fall and opened DAC_OPEN before each rise."""
     if static:
-        return ["vdac_on dac_on 0 {vdd}", "vdac_off dac_off 0 0"]
+        return ["vdac_on dac_on 0 {vdd}", "vdac_off dac_off 0 0"] if closed else \
+            ["vdac_on dac_on 0 0", "vdac_off dac_off 0 {vdd}"]
     start = FIRST_RISE + PERIOD / 2 + DAC_CLOSE
     width = PERIOD / 2 - DAC_CLOSE - DAC_OPEN - EDGE
     return [f"vdac_on dac_on 0 pulse(0 {{vdd}} {start:g} {EDGE:g} {EDGE:g} {width:g} {PERIOD:g})",
@@ -88,7 +89,7 @@ def without_dut(fixture_text):
             if not (card.lower().startswith("x") and spice.instance(card.lower())[2] == "boundswing")]
 
 
-def block_circuit(top_text, fixture_text, static=False, holds=None):
+def block_circuit(top_text, fixture_text, static=False, holds=None, dac_closed=True):
     """The fixture with the top level in place of its DUT, less the sequencer.
 
     Sources take the sequencer's place. As after a wake, force holds the reset phase until the
@@ -104,7 +105,7 @@ def block_circuit(top_text, fixture_text, static=False, holds=None):
                   f"vpreset preset_src 0 pwl(0 0 {second:g} 0 {second + EDGE:g} {{vdd}} {third:g} {{vdd}} "
                   f"{third + EDGE:g} 0)",
                   *input_sources(holds)]
-    lines += ["rforce force_src force 1k", "rpreset preset_src preset 1k", *dac_sources(static), "",
+    lines += ["rforce force_src force 1k", "rpreset preset_src preset 1k", *dac_sources(static, dac_closed), "",
               "* fixture", *without_dut(fixture_text), "",
               "* the top level without its sequencer", *without_sequencer(top_text)]
     return "\n".join(lines) + "\n"
@@ -275,8 +276,96 @@ print onoise_total
 """
 
 
-def whole_deck(header, netlist, fixture, holds, stop):
-    """The whole circuit in its fixture, power-down released before the first clock edge."""
+def impedance_deck(header, netlist, top_text, fixture_text, values, following, start=1e4, stop=3.2e6):
+    """Closed-loop differential output impedance in the hold state, the SAR switch open, from START to STOP Hz.
+
+    A current of 0.5 A ac enters OUTP and leaves OUTN, so v(outp, outn) reads the impedance that
+    a differential current of 1 A meets.
+    """
+    return f"""boundswing model, output impedance in hold
+{includes(header, netlist)}
+{block_circuit(top_text, fixture_text, static=True, dac_closed=False)}
+* ties
+{tie_lines(values, following)}
+iout outn outp dc 0 ac 0.5
+
+.control
+set num_threads=1
+echo "impedance: operating point"
+op
+let op_outp = v(outp)
+let op_outn = v(outn)
+print op_outp op_outn
+echo "impedance: {start:g} Hz to {stop:g} Hz"
+ac dec 10 {start:g} {stop:g}
+let resistance = real(v(outp, outn))
+let reactance = imag(v(outp, outn))
+set wr_singlescale
+set wr_vecnames
+wrdata impedance.dat resistance reactance
+.endc
+.end
+"""
+
+
+def sar_switch(fixture_text, side="dacp"):
+    """Cards of the fixture's SAR switch on one side with its gate resistors, and the DAC's MIM size (w, l).
+
+    The switch is every transistor on the DAC node. The DAC is the MIM capacitor there.
+    """
+    switch, gates, size = [], set(), None
+    for card in without_dut(fixture_text):
+        if not card.lower().startswith("x"):
+            continue
+        name, nodes, model, parameters = spice.instance(card.lower())
+        if side not in nodes:
+            continue
+        if model == spice.MIM:
+            size = (spice.number(parameters["w"]), spice.number(parameters["l"]))
+        elif "fet" in model:
+            switch.append(card)
+            gates.add(nodes[1])
+    resistors = [card for card in without_dut(fixture_text)
+                 if card.lower().startswith("r") and gates & set(card.lower().split()[1:3])]
+    if not switch or size is None or len(resistors) != len(gates):
+        raise spice.SimulationError(f"the fixture has no SAR switch, gate drive or DAC capacitor on {side}")
+    return resistors + switch, size
+
+
+def switch_deck(header, fixture_text, low=0.4, high=1.4, widest=1.0, step=5e-3):
+    """DC current of the SAR switch over the mean and the difference of its two terminals, closed.
+
+    The output side is driven to mean - half and the DAC side to mean + half, and the current into
+    the DAC side is written to switch.dat with both.
+    """
+    cards, _ = sar_switch(fixture_text)
+    return f"""boundswing model, SAR switch
+{includes(header, [])}
+vdd VDD 0 {{vdd}}
+{chr(10).join(dac_sources(static=True))}
+{chr(10).join(cards)}
+
+* both terminals about a swept mean
+vmean mean 0 {VCM}
+vhalf half 0 0
+bout OUTP 0 v = v(mean) - v(half)
+bdac dac_drive 0 v = v(mean) + v(half)
+vprobe dac_drive DACP 0
+
+.control
+set num_threads=1
+echo "switch: mean {low:g} to {high:g} V, difference up to {widest:g} V"
+dc vhalf {step / 10:g} {widest / 2 + step / 10:g} {step / 2:g} vmean {low:g} {high:g} {step:g}
+set wr_singlescale
+set wr_vecnames
+wrdata switch.dat v(mean) v(half) i(vprobe)
+.endc
+.end
+"""
+
+
+def whole_deck(header, netlist, fixture, holds, stop, name="whole"):
+    """The whole circuit in its fixture, power-down released before the first clock edge, written to NAME.dat."""
     vectors = "v(clk) v(ready) v(outp) v(outn) v(dacp) v(dacn) v(inp) v(inn)"
     return f"""boundswing model, whole circuit
 {includes(header, netlist)}.include "{fixture}"
@@ -289,11 +378,11 @@ vpd pd_src 0 pulse({{vdd}} 0 0.5u 2n 2n 1 1)
 .control
 set num_threads=1
 save {vectors}
-echo "whole: transient to {stop * 1e6:g} us"
+echo "{name}: transient to {stop * 1e6:g} us"
 tran 1n {stop:g} 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata whole.dat {vectors}
+wrdata {name}.dat {vectors}
 .endc
 .end
 """

@@ -74,3 +74,42 @@ def sfdr_db(samples, cycles):
     # A spur below double precision reads as the floor of the FFT itself
     floor = fundamental * 1e-15
     return float(20 * np.log10(fundamental / max(largest, floor)))
+
+
+def harmonic_bin(count, cycles, order):
+    """FFT bin of a harmonic of a coherent record, folded into the first Nyquist zone."""
+    place = (order * cycles) % count
+    return min(place, count - place)
+
+
+def harmonic_db(samples, cycles, order):
+    """A harmonic of an unwindowed coherent record relative to its fundamental, in dB."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 8 or not np.all(np.isfinite(samples)):
+        raise MeasureError("the record is empty or not finite")
+    place = harmonic_bin(samples.size, cycles, order)
+    if place in (0, harmonic_bin(samples.size, cycles, 1)):
+        raise MeasureError(f"harmonic {order} of {cycles} cycles in {samples.size} samples folds onto "
+                           "DC or the fundamental")
+    spectrum = np.abs(np.fft.rfft(samples))
+    fundamental = spectrum[cycles]
+    if fundamental <= 0:
+        raise MeasureError("the record has no fundamental")
+    return float(20 * np.log10(max(spectrum[place], fundamental * 1e-15) / fundamental))
+
+
+def floor_db(samples, cycles, orders=(2, 3, 4, 5)):
+    """Largest bin that is neither DC, the fundamental nor one of the given harmonics, in dB of the fundamental.
+
+    In a record of a simulated circuit, which has no noise, this is the numerical floor that the
+    harmonics must stand above.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 8 or not np.all(np.isfinite(samples)):
+        raise MeasureError("the record is empty or not finite")
+    spectrum = np.abs(np.fft.rfft(samples))
+    taken = {0, cycles, *(harmonic_bin(samples.size, cycles, order) for order in orders)}
+    rest = np.delete(spectrum, sorted(taken))
+    if rest.size == 0 or spectrum[cycles] <= 0:
+        raise MeasureError("the record has no bin left for its floor")
+    return float(20 * np.log10(max(np.max(rest), spectrum[cycles] * 1e-15) / spectrum[cycles]))

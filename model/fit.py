@@ -73,6 +73,64 @@ def fit_memory(previous, errors):
     return slope, residual
 
 
+# SAR switch and the output it loads
+
+def switch_conductance(mean, half, current):
+    """The SAR switch's conductance table from a DC sweep of its current over mean and half difference.
+
+    Each point has its output side at mean - half and its DAC side at mean + half, and the current
+    flows from the DAC side into the output. The sweep must be a full grid with a conductance that
+    is positive and finite everywhere.
+    """
+    mean, half, current = (np.asarray(values, dtype=float) for values in (mean, half, current))
+    if not (mean.shape == half.shape == current.shape) or mean.size < 16:
+        raise FitError("the switch sweep has too few points")
+    if not np.all(np.isfinite(current)) or not np.all(np.isfinite(mean)) or not np.all(np.isfinite(half)):
+        raise FitError("the switch sweep has a value that is not finite")
+    means, halves = np.unique(np.round(mean, 9)), np.unique(np.round(half, 9))
+    if means.size < 4 or halves.size < 4 or means.size * halves.size != mean.size:
+        raise FitError("the switch sweep is not a full grid of mean and difference")
+    if np.any(halves <= 0) or np.ptp(np.diff(means)) > 1e-6 or np.ptp(np.diff(halves)) > 1e-6:
+        raise FitError("the switch sweep must step its mean and its positive half difference evenly")
+    order = np.lexsort((half, mean))
+    conductance = (current[order] / (2 * half[order])).reshape(means.size, halves.size)
+    if np.any(conductance <= 0):
+        raise FitError("the switch conducts against its voltage somewhere in the sweep")
+    return model.Switch(means, 2 * halves, np.log(conductance))
+
+
+def fit_output_impedance(frequency, resistance, reactance, tolerance=0.05):
+    """R, L and the shunt Rs of the closed-loop output in hold, Z = (R + sL) || Rs, from an AC run.
+
+    At low frequency the loop makes the output inductive. Where the loop gain has gone, the output
+    stage's own resistance takes over, which the shunt stands for. Every point must be inductive
+    and within TOLERANCE of the fitted Z.
+    """
+    frequency, resistance, reactance = (np.asarray(values, dtype=float) for values in (frequency, resistance, reactance))
+    if not (frequency.shape == resistance.shape == reactance.shape) or frequency.size < 4:
+        raise FitError("the impedance run has too few points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(resistance)) and np.all(np.isfinite(reactance))):
+        raise FitError("the impedance run has a value that is not finite")
+    if np.any(frequency <= 0) or np.any(reactance <= 0):
+        raise FitError("the output in hold is not inductive over the band")
+    measured = resistance + 1j * reactance
+    low, high = np.argmin(frequency), np.argmax(frequency)
+    guess = np.array([max(resistance[low], 1e-3), reactance[low] / (2 * np.pi * frequency[low]),
+                      2 * abs(measured[high])])
+
+    def error(scales):
+        trial = model.Stage(output_resistance=scales[0] * guess[0], output_inductance=scales[1] * guess[1],
+                            output_shunt=scales[2] * guess[2])
+        relative = (model.output_impedance(trial, 2j * np.pi * frequency) - measured) / np.abs(measured)
+        return np.concatenate((relative.real, relative.imag))
+
+    found = optimize.least_squares(error, np.ones(3), bounds=(0, np.inf))
+    worst = float(np.max(np.hypot(*np.split(found.fun, 2))))
+    if not found.success or worst > tolerance:
+        raise FitError(f"(R + sL) || Rs follows the output impedance only within {worst * 100:.1f}%")
+    return tuple(float(value) for value in found.x * guess)
+
+
 # Output common mode
 
 def fit_common_mode(output, common, vcm=0.9, degree=2):

@@ -1,6 +1,7 @@
 """Tests of the stage model, its fits and the model bench's measurements."""
 
 import dataclasses
+import json
 import math
 import sys
 from pathlib import Path
@@ -9,7 +10,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import bench, figures, fit, spice  # noqa: E402
+from model import bench, decks, figures, fit, spice  # noqa: E402
 from model import stage as model  # noqa: E402
 
 IDEAL = model.Stage(cs=1e-12, cf=0.25e-12, cin=0.15e-12)
@@ -79,6 +80,79 @@ def test_dac_pulls_the_output_toward_the_previous_sample():
     assert trace == pytest.approx([0.0, -0.2], abs=1e-6)
 
 
+# SAR DAC behind its switch
+
+def flat_switch(conductance):
+    return model.Switch(np.linspace(0.0, 1.8, 10), np.linspace(0.0, 1.8, 10), np.full((10, 10), math.log(conductance)))
+
+
+def slow_dac_stage(conductance, resistance=10.0, inductance=1e-4, shunt=4e3):
+    # The output has settled long before the switch closes, so the DAC charges on a fixed output
+    return dataclasses.replace(IDEAL, start=0.0, omega=2 * math.pi * 100e6, zeta=1.0, slew=1e12, dac_share=0.0,
+                               dac_close=200e-9, hold_end=990e-9, dac=1e-12, switch=flat_switch(conductance),
+                               output_resistance=resistance, output_inductance=inductance, output_shunt=shunt)
+
+
+def test_output_impedance_is_the_loop_in_parallel_with_its_shunt():
+    stage = slow_dac_stage(1e-6)
+    assert model.output_impedance(stage, 0.0) == pytest.approx(10.0 * 4e3 / 4.01e3)
+    assert abs(model.output_impedance(stage, 2j * math.pi * 1e9)) == pytest.approx(4e3, rel=1e-3)
+    assert model.output_impedance(stage, 2j * math.pi * 1e3).imag == pytest.approx(2 * math.pi * 1e3 * 1e-4, rel=1e-2)
+
+
+def test_dac_behind_a_weak_switch_leaves_its_known_error():
+    # Each side's DAC charges as v0 + (vo - v0)(1 - exp(-t/tau)) with tau = C/G, and the differential
+    # current j = 2 G 0.8 exp(-t/tau) meets Z(s), so once the lag has settled the held output is off
+    # by -Z(-1/tau) j.
+    conductance = 1 / 500e3
+    stage = slow_dac_stage(conductance)
+    tau, elapsed = 1e-12 / conductance, 990e-9 - 200e-9
+    current = 2 * conductance * 0.8 * math.exp(-elapsed / tau)
+    held, ends = model.dac_hold(stage, [0.8], [[-0.4], [0.4]])
+    assert held[0] - 0.8 == pytest.approx(-model.output_impedance(stage, -1 / tau) * current, rel=2e-3)
+    assert held[0] - 0.8 == pytest.approx(1.3148e-4, rel=2e-3)
+    assert ends[:, 0] == pytest.approx([0.4 - 0.8 * math.exp(-elapsed / tau), -0.4 + 0.8 * math.exp(-elapsed / tau)],
+                                       rel=1e-3)
+
+
+def test_dac_behind_a_strong_switch_leaves_no_error():
+    stage = slow_dac_stage(1 / 5e3)
+    held, ends = model.dac_hold(stage, [0.8, -0.3], [[-0.4, 0.2], [0.4, -0.2]])
+    assert held == pytest.approx([0.8, -0.3], abs=1e-12)
+    assert np.allclose(ends, [[0.4, -0.15], [-0.4, 0.15]], rtol=0, atol=1e-9)
+
+
+def test_dac_error_carries_into_a_sequence():
+    stage = slow_dac_stage(1 / 500e3)
+    held = model.end_of_hold(stage, [0.2, 0.0, -0.2])
+    alone = model.end_of_hold(dataclasses.replace(stage, dac=0.0), [0.2, 0.0, -0.2])
+    assert alone == pytest.approx([0.8, 0.0, -0.8], abs=1e-12)
+    assert abs(held[1]) > 1e-5
+
+
+def test_stage_with_a_dac_needs_its_switch():
+    with pytest.raises(ValueError):
+        model.end_of_hold(dataclasses.replace(slow_dac_stage(1e-5), switch=None), [0.1, 0.2])
+
+
+def test_switch_is_interpolated_in_its_logarithm_and_symmetric():
+    mean, difference = np.linspace(0.4, 1.4, 101), np.linspace(0.0, 1.0, 51)
+    law = lambda m, d: 1e-6 * np.exp(((m - 0.9) / 0.1) ** 2 / 4 + 3 * d)
+    switch = model.Switch(mean, difference, np.log(law(mean[:, None], difference[None, :])))
+    first, second = np.array([0.903, 1.217]), np.array([0.871, 0.6])
+    expected = law((first + second) / 2, np.abs(first - second))
+    assert switch.conductance(first, second) == pytest.approx(expected, rel=2e-3)
+    assert switch.conductance(second, first) == pytest.approx(expected, rel=2e-3)
+
+
+def test_periodic_record_is_its_own_steady_state():
+    stage = dataclasses.replace(slow_dac_stage(1 / 400e3), memory=-2e-3)
+    sine = figures.coherent_sine(32, 5, 0.15)
+    periodic = model.end_of_hold(stage, sine, periodic=True)
+    repeated = model.end_of_hold(stage, np.tile(sine, 4))[-32:]
+    assert periodic == pytest.approx(repeated, abs=1e-9)
+
+
 # Noise
 
 def test_sampling_noise_has_its_known_value():
@@ -125,6 +199,28 @@ def test_model_sfdr_follows_a_known_compression():
     beta = 0.25 / 1.4
     third = bend * 0.6 ** 2 / (beta * gain) / 4
     assert figures.sfdr_db(record, 31) == pytest.approx(-20 * math.log10(third), abs=0.3)
+
+
+def test_harmonics_of_a_short_record_fold_to_their_bins():
+    assert [figures.harmonic_bin(64, 7, order) for order in (1, 2, 3, 4, 5)] == [7, 14, 21, 28, 29]
+    phase = 2 * np.pi * 7 * np.arange(64) / 64
+    record = 0.6 * np.sin(phase) + 6e-6 * np.sin(3 * phase) + 60e-6 * np.sin(5 * phase) + 0.6e-6 * np.sin(9 * phase)
+    assert figures.harmonic_db(record, 7, 3) == pytest.approx(-100.0, abs=0.01)
+    assert figures.harmonic_db(record, 7, 5) == pytest.approx(-80.0, abs=0.01)
+    assert figures.floor_db(record, 7) == pytest.approx(-120.0, abs=0.01)
+
+
+def test_harmonic_on_the_fundamental_or_a_broken_record_fails():
+    record = figures.coherent_sine(64, 7, 0.15)
+    with pytest.raises(figures.MeasureError):
+        figures.harmonic_db(record, 7, 63)
+    with pytest.raises(figures.MeasureError):
+        figures.harmonic_db(record, 7, 64)
+    record[3] = np.inf
+    with pytest.raises(figures.MeasureError):
+        figures.harmonic_db(record, 7, 3)
+    with pytest.raises(figures.MeasureError):
+        figures.floor_db(record, 7)
 
 
 def test_incoherent_or_broken_records_fail():
@@ -223,6 +319,57 @@ def test_settling_fit_recovers_known_parameters():
     assert found["dac_share"] == pytest.approx(known.dac_share, abs=0.01)
 
 
+def switch_sweep(law, means=np.linspace(0.4, 1.4, 21), halves=np.linspace(0.001, 0.501, 11)):
+    mean, half = (grid.ravel() for grid in np.meshgrid(means, halves, indexing="ij"))
+    return mean, half, law(mean, 2 * half) * 2 * half
+
+
+def test_switch_table_recovers_its_conductance():
+    law = lambda m, d: 2e-6 * np.exp(8 * (m - 0.9) ** 2 + d)
+    mean, half, current = switch_sweep(law)
+    order = np.random.default_rng(1).permutation(mean.size)
+    switch = fit.switch_conductance(mean[order], half[order], current[order])
+    assert switch.conductance(mean - half, mean + half) == pytest.approx(law(mean, 2 * half), rel=1e-9)
+
+
+def test_switch_table_refuses_a_bad_sweep():
+    law = lambda m, d: 2e-6 * np.exp(d)
+    mean, half, current = switch_sweep(law)
+    reversed_current = current.copy()
+    reversed_current[17] *= -1
+    garbled = current.copy()
+    garbled[3] = np.nan
+    for arguments in ((mean, half, reversed_current), (mean, half, garbled), (mean[:-1], half[:-1], current[:-1]),
+                      (mean, half, current[:-1])):
+        with pytest.raises(fit.FitError):
+            fit.switch_conductance(*arguments)
+
+
+def impedance(frequency, resistance=4.0, inductance=114e-6, shunt=3.7e3):
+    stage = dataclasses.replace(IDEAL, output_resistance=resistance, output_inductance=inductance, output_shunt=shunt)
+    return model.output_impedance(stage, 2j * np.pi * frequency)
+
+
+def test_output_impedance_fit_recovers_r_l_and_the_shunt():
+    frequency = np.logspace(4, 6.5, 26)
+    found = fit.fit_output_impedance(frequency, impedance(frequency).real, impedance(frequency).imag)
+    assert found == pytest.approx((4.0, 114e-6, 3.7e3), rel=1e-4)
+
+
+def test_output_impedance_fit_refuses_a_capacitive_or_garbled_run():
+    frequency = np.logspace(4, 6.5, 26)
+    with pytest.raises(fit.FitError):
+        fit.fit_output_impedance(frequency, np.full(26, 4.0), -1 / (2 * np.pi * frequency * 1e-9))
+    with pytest.raises(fit.FitError):
+        fit.fit_output_impedance(frequency, np.full(26, 4.0), 2 * np.pi * frequency ** 2 * 1e-9)
+    reactance = impedance(frequency).imag
+    reactance[4] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.fit_output_impedance(frequency, impedance(frequency).real, reactance)
+    with pytest.raises(fit.FitError):
+        fit.fit_output_impedance(frequency[:3], impedance(frequency[:3]).real, impedance(frequency[:3]).imag)
+
+
 # Simulator output
 
 def test_missing_table_fails(tmp_path):
@@ -311,7 +458,33 @@ def test_bench_prints_no_figure_when_a_simulation_fails(tmp_path, monkeypatch, c
     assert capsys.readouterr().out == ""
 
 
+def test_summary_keeps_figures_parameters_and_the_sine():
+    stage = slow_dac_stage(1e-6)
+    record = figures.coherent_sine(bench.SINE_COUNT, bench.SINE_CYCLES, 0.6)
+    summary = json.loads(json.dumps(bench.summary("ss_cold", stage, 0.07e-3, 99.3, 96.3e-6, record)))
+    assert summary["corner"] == "ss_cold"
+    assert summary["figures"] == pytest.approx({"agreement_mv": 0.07, "sfdr_db": 99.3, "noise_uv": 96.3})
+    assert summary["parameters"]["output_inductance"] == {"value": 1e-4, "unit": "H"}
+    assert summary["parameters"]["switch_resistance_at_vcm"]["value"] == pytest.approx(1e6)
+    assert summary["noise_uv"]["sampled_ktc"] == pytest.approx(model.sampling_noise(stage) * 1e6)
+    assert len(summary["sine"]["held_output"]["value"]) == bench.SINE_COUNT
+    assert all("unit" in entry for entry in summary["parameters"].values())
+
+
 # Netlist
+
+def test_fixture_switch_and_dac_are_found():
+    cards, size = decks.sar_switch((bench.ROOT / "benches" / "fixture.spice").read_text())
+    assert size == (22.3, 22.3)
+    assert sorted(card.split()[0] for card in cards) == ["rdac_off", "rdac_on", "xsw_pn", "xsw_pp"]
+
+
+def test_fixture_without_a_switch_fails():
+    fixture = (bench.ROOT / "benches" / "fixture.spice").read_text()
+    for cut in ("xsw_p", "xdac_p", "rdac_on"):
+        broken = "\n".join(line for line in fixture.splitlines() if not line.startswith(cut))
+        with pytest.raises(spice.SimulationError):
+            decks.sar_switch(broken)
 
 NETWORK = """* network
 .subckt sc_network VDD VSS INP INN VCM vgp vgn OUTP OUTN q1 q1_b p1e p1e_b p2 p2_b

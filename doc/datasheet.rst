@@ -1,0 +1,387 @@
+boundswing datasheet
+====================
+
+boundswing is the front end of a SAR converter for wearable ECG and PPG
+channels on SKY130. It is a fully differential switched-capacitor stage with
+a gain of four, which samples your differential input at 500 kHz and drives
+the SAR's capacitor DAC with four times that input. It runs from one 1.62 to
+1.98 V supply from −40 to 85 °C, settles to 0.1% within 400 ns of the start
+of each hold, and draws less than 2 µA while PD is asserted between bursts.
+
+Each sample period has two phases. While CLK is high the stage resets and
+samples: your input is sampled on Cs, the OTA inputs are held at VCM and the
+outputs of both OTA stages are shorted together. While CLK is low the stage
+holds: the bottom plates of Cs return to VCM, Cf closes the loop and the
+outputs settle to OUTP − OUTN = 4 (INP − INN). Common-mode feedback around
+each OTA stage is switched-capacitor, so it draws no static current. The
+sampling is bottom-plate, with bootstrapped input and bottom-plate switches.
+
+.. code-block:: text
+
+             INP,INN        VCM            CLK     PD
+                |            |              |       |
+           +----v------------v----+   +-----v-------v-----+   +-----------+
+           | sc_network           |<--| phase_gen         |<->| sequencer |--> READY
+           | Cs 4x0.25p, Cf 0.25p |   | pin buffers,      |   | (RTL on   |
+           | bootstrapped switches|   | non-overlap p1/p2 |   | kit cells)|
+           +----+------------^----+   +---------+---------+   +-----------+
+        vgp,vgn |            | OUTP,OUTN        | phases, preset, pd
+           +----v------------+--------------------------------------+
+           | ota (drawn core)                                        |
+           | ota_stage1 (telescopic) -> ota_stage2 (class AB, Miller)|
+           | cmfb_sc on each stage's outputs                         |
+           +----^----------------------------------------------------+
+                | bias lines
+           +----+-----------------------+
+           | bias_ref (beta multiplier, |
+           | start-up, replicas, PD)    |
+           +----------------------------+
+
+The OTA is the drawn core (``layout/ota.tcl``). The other blocks are
+hand-written SPICE subcircuits under ``ip/``, and the sequencer is
+SystemVerilog synthesised to the kit's standard cells.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - one supply for the analog blocks and the logic
+   * - INP, INN
+     - input
+     - differential input, ±0.2 V differential full scale around VCM
+   * - VCM
+     - input
+     - 0.9 V common-mode reference, which only charges capacitors
+   * - CLK
+     - input
+     - master clock, high for reset and sample, low for hold
+   * - PD
+     - input
+     - power-down, active high
+   * - READY
+     - output
+     - high once the forced reset after PD release has ended
+   * - OUTP, OUTN
+     - output
+     - differential output around 0.9 V, for the SAR's capacitor DAC
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 20 35
+
+   * - Condition
+     - Range
+     - Note
+   * - Supply VDD
+     - 1.62 to 1.98 V
+     -
+   * - Temperature
+     - −40 to 85 °C
+     -
+   * - CLK frequency
+     - 500 kHz, 50% duty
+     - the timing below assumes 1 µs in each phase
+   * - CLK and PD edges
+     - 2 ns
+     - as the benches drive them, through 1 kΩ
+   * - Input common mode
+     - VCM ± 50 mV
+     - settling and gain checked at 0.85 and 0.95 V at ss_cold
+   * - Differential input
+     - ±0.2 V
+     - full scale, ±0.8 V differential output
+   * - Input source
+     - 1 kΩ per side
+     - as the benches drive it, into 1 pF per side during sampling
+   * - VCM source
+     - 100 Ω
+     - it charges the top and bottom plates at every phase change
+   * - Load on each output
+     - 1 pF
+     - the SAR's DAC behind its switch (NMOS 1/0.15 µm, PMOS 2/0.15 µm)
+
+The sign-off corners pair each MOS corner with one supply, one temperature
+and one corner of the resistors and capacitors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - VDD
+     - Temperature
+     - Resistors and MIM
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 °C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - −40 °C
+     - high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 85 °C
+     - low
+
+The crossings between them (for example ss at 85 °C with the low resistor
+and capacitor corner) are run outside CI, and the design failures and runs
+outside CI record them.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the one sign-off run named at the top of the
+tables, which ``make datasheet`` makes with ``signoff run --only spec`` on
+``signoff/boundswing.toml`` and ``signoff/ota.toml``, and which CI repeats on
+every landing. The column Netlist says what each figure was simulated on:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Netlist
+     - Meaning
+   * - extracted
+     - the OTA is the C-only extraction of its drawn core, and bias_ref,
+       sc_network, phase_gen and the sequencer are schematics with estimated
+       wire loads
+   * - schematic
+     - a bench of blocks that are still schematics (bias_ref, sc_network,
+       phase_gen)
+   * - model
+     - the stage model, with parameters fitted at the same corner to block
+       runs on the extracted OTA
+   * - estimate
+     - the model's noise estimate, kT/C and ``.noise`` of the hold state
+       added in power, because ngspice has no periodic noise analysis
+   * - logic
+     - the sequencer's RTL and gate netlist in Icarus, or the stock OpenROAD
+       flow with the kit's slow and fast Liberty
+
+Limits come from the specification, or from the project's own rows where no
+limit of the specification applies. Mismatch rows give the worst of 30
+samples at tt, and the input offset gives its 3σ spread. A row with one
+figure is judged at one corner only (the active current at tt, the
+power-down current at ff_hot).
+
+.. include:: characteristics.rst
+
+Timing
+------
+
+CLK sets both phases. While CLK is high, p1 resets and samples. While it is
+low, p2 holds and the SAR samples. The phase generator delays each edge and
+keeps p1 and p2 apart, and it opens the top-plate reset (p1e) before p1, so
+the sampled charge is set by the top plates alone. The phase edges of the
+sign-off run are in the last tables of the electrical characteristics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Timing
+     - Value
+   * - Sample period
+     - 2 µs (500 kHz), CLK 50% duty
+   * - SAR switch closed, from CLK falling
+     - 20 ns or later
+   * - SAR switch open, before CLK rising
+     - 10 ns or earlier
+   * - Output within 0.1% of its final value, from CLK falling
+     - settle_time in the table, at most 400 ns
+   * - First rising CLK edge after PD release
+     - any time
+   * - Forced reset, from PD release
+     - to the third rising CLK edge (two full periods at least)
+   * - Preset of the common-mode loops
+     - from the second to the third rising CLK edge
+   * - READY high
+     - with the third rising CLK edge
+   * - First valid hold
+     - the CLK low phase after READY rises
+   * - PD release to the first output settled to 0.1%
+     - wake_time in the table, at most 10 µs
+
+.. figure:: timing.png
+
+   A wake at tt from the wake bench of the sign-off run (outputs starting at
+VSS, first CLK edge 50 ns after PD release). The forced reset is shaded from
+PD release to READY, and the SAR's sampling windows after READY are shaded
+from 20 ns after each CLK fall to 10 ns before the next rise.
+
+Typical curves
+--------------
+
+Every curve is drawn by ``scripts/datasheet_curves.py`` from the benches of
+the sign-off run, and each picture names its bench and corners in its footer.
+The OTA in every curve is the C-only extraction of its drawn core.
+
+.. figure:: settling.png
+
+   Settling of the full-scale step (−0.8 V to +0.8 V differential output) in
+   the hold that the settle_time row measures, at the three corners. The
+   right panel gives the error from the end-of-hold value with the 0.1% band
+   and the 400 ns limit.
+
+.. figure:: wake.png
+
+   Wake from PD release (wake bench, outputs starting at VSS, first CLK edge
+   just after release). The wake_time row is taken from the bench's second
+   run, whose first CLK edge comes 2 µs after release.
+
+.. figure:: loop_gain.png
+
+   Differential loop gain of the OTA in the hold configuration, with its
+   feedback network and the DAC load, broken at the OTA outputs on the
+   extracted core (stability bench). Unity-gain frequency and phase margin
+   are marked.
+
+.. figure:: spectrum.png
+
+   Output spectrum of the model for a 1.2 Vpp differential coherent sine,
+   4096 held outputs of 383 cycles, at the three corners. The model takes its
+   parameters from block runs at each corner.
+
+.. figure:: noise_budget.png
+
+   Input-referred noise estimate at the three corners: the sampled kT/C of
+   Cs, Cf and the OTA's input capacitance, and the OTA and switches in hold
+   (``.noise`` at the DAC), added in power, against the 150 µV stretch limit.
+
+.. figure:: ota_layout.png
+
+   The drawn OTA core, 146.5 µm by 253.4 µm, from ``make picture``.
+
+Application notes
+-----------------
+
+Power-down and the supply ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Keep PD asserted while VDD ramps. The sequencer's flip-flops power up at
+random, and PD is their only reset, so READY could otherwise be high while
+the reference is still starting. With PD asserted the stage draws the
+power-down current of the table, every PMOS gate line of bias_ref is pulled to
+VDD and every NMOS gate line to VSS, and the start-up branch has no supply
+path. Hold CLK low while PD is asserted, because the clock buffers and the
+sequencer would otherwise draw switching current.
+
+Release PD once VDD is within its range. The first rising CLK edge may come at
+any time after the release. bias_ref starts on its own within 2 µs at every
+corner (startup_time_plan), and the sequencer then holds the reset phase
+until the third rising CLK edge, so the loops are preset from settled
+references even when the first edge follows the release at once. READY rises
+with that third edge. Discard every output before READY is high. The first
+hold after READY is already valid to 0.1% (wake_time counts to that hold).
+
+Assert PD only after the SAR has finished its conversion. PD turns off
+every bias line, so the outputs are no longer driven and the held sample is
+lost. The wake figures hold whatever level the outputs reached in
+power-down, because the wake bench starts them at VSS and at VDD.
+
+Driving the SAR's capacitor DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The outputs are specified into the SAR's capacitor DAC of 1 pF per side
+behind its switch, as in the benches (an NMOS of 1/0.15 µm beside a PMOS of
+2/0.15 µm, each gate driven through 1 kΩ). Close the switch no earlier than
+20 ns after CLK falls, when the p2 switches have closed and the OTA is in
+feedback, and open it no later than 10 ns before CLK rises, when the top
+plates are about to be reset. The output is within 0.1% of its final value
+from the settling time in the table after CLK falls, so any later opening
+edge of the SAR switch samples a settled output.
+
+The DAC keeps its last conversion's charge, so at each closing edge it pulls
+the outputs part of the way toward the previous sample (dac_previous shows
+the DAC still at the previous −0.8 V just before it closes). The OTA
+recovers from that kick within the hold, and the settling figure includes it.
+A DAC larger than 1 pF per side, or a switch of higher resistance, slows the
+settling and needs the settle bench rerun with your load in
+``benches/fixture.spice``.
+
+Choose the SAR switch so that it passes mid-rail at 1.62 V and −40 °C. The
+benches' switch measures about 0.8 MΩ at 0.9 V at ss_cold, where both of
+its devices are in weak inversion (10 kΩ at tt and 2 kΩ at ff_hot, see the
+model table). With it, a DAC side that must end near 0.9 V is still 40 to
+116 mV away when the hold ends, although OUTP and OUTN have settled. The
+stage's outputs meet every row with that switch, but the SAR would convert
+the DAC's lag. A bootstrapped switch, like the stage's own input switches,
+removes the dead zone.
+
+Drive INP and INN from a source that settles on 1 pF per side within the
+sample phase (the benches use 1 kΩ per side) and keep the input common mode
+within 50 mV of VCM. VCM only charges capacitors, but at each phase change it
+takes charge from the top and bottom plates of both sides, so give it a
+low-impedance source (100 Ω in the benches) with its own decoupling.
+
+Memory of the previous sample
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each held output keeps a small part of the one before it. The reset phase
+shorts each OTA stage's outputs together and returns the summing nodes to
+VCM, but at ss_cold the reset switches pass 0.9 V near threshold, so the
+outputs and the summing nodes are not quite at VCM when the top plates
+open. The model fits that residue as a fraction of the previous held output
+(the first row of the model table above). At ss_cold it is about 0.13 mV for
+each volt of the previous output, and at tt and ff_hot it is 10 to 25 µV
+per volt. The gain error and settling rows include it, because their benches
+step the input from one full-scale sample to the other.
+
+The SAR's DAC adds a memory of its own, because it keeps its last charge
+into the next hold (see Driving the SAR's capacitor DAC).
+
+What stays open
+---------------
+
+Every row of the specification is met on the extracted OTA at the three
+sign-off corners, except the input-noise stretch row at ff_hot. The items
+below stay open in ``signoff/pending``, and the runs outside CI give their
+figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - What you should know
+   * - Input noise at ff_hot (stretch)
+     - The estimate misses 150 µV at ff_hot (see the model table). With the
+       specified 1 pF sampling and 0.25 pF feedback capacitors the sampled
+       kT/C alone is 126.5 µV there. Three attempts were made and none is in
+       this release. The best within the specified capacitors reached
+       166.1 µV at 24 µA more supply current.
+   * - Output common mode under mismatch at ss_cold
+     - Outside CI, one of 30 mismatch samples at ss_cold ends its hold
+       28.8 mV from 0.9 V (limit 25 mV), and the input offset there is
+       6.4 mV at 3σ (stretch 5 mV). CI judges mismatch at tt, where both
+       rows are met.
+   * - Wire loads of the drawn core
+     - The extraction puts 150 fF on each first-stage output and 155 to
+       164 fF on each output, above the architecture's wire budgets. Every
+       row that these nets move is met.
+   * - Model distortion at ss_cold
+     - The model's third harmonic at ss_cold is 4.0 dB above a 64-hold
+       record on transistors (−97.9 against −101.9 dB), so the model's SFDR
+       there is pessimistic by about that much.
+   * - SAR switch at ss_cold
+     - With the benches' SAR switch the DAC does not reach mid-rail within
+       the hold at ss_cold (see Driving the SAR's capacitor DAC). This is on
+       the SAR's side of the interface, and its switch is still to be
+       chosen.
+
+Later work includes a chopped variant for the biopotential channel.

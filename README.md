@@ -25,6 +25,8 @@ Each sample period has two phases. While CLK is high the input is sampled on Cs,
         +----------------------------+
 ```
 
+The datasheet, `doc/datasheet.rst`, is the user guide: pins, operating conditions, the electrical characteristics of every row at the three corners, timing, typical curves and application notes.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -109,7 +111,7 @@ You need ngspice, Yosys, Icarus Verilog, Magic, netgen, KLayout and the SKY130 P
 | `make typ` | synthesises the sequencer, runs the settle bench on the whole circuit at tt and prints the result table |
 | `make check` | builds everything, runs the unit tests and the sequencer bench, then `signoff run` on `signoff/ota.toml` and `signoff/boundswing.toml` |
 
-`make corners CORNER=ss_cold` runs every bench at one corner (tt, ss_cold or ff_hot) and `make wake` runs the wake bench at all three. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and `doc/outside_ci.rst` records its figures.
+`make model CORNER=ss_cold` runs the model bench at one corner (tt by default) and prints its figures and fitted parameters, and `make datasheet` makes one sign-off run of the rows of both configurations and draws the datasheet's tables and curves from it. `make corners CORNER=ss_cold` runs every bench at one corner (tt, ss_cold or ff_hot) and `make wake` runs the wake bench at all three. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and `doc/outside_ci.rst` records its figures.
 
 The drawn core has its own targets:
 
@@ -131,7 +133,8 @@ The drawn core has its own targets:
 | `benches/` | ngspice decks, the bench fixture and the waveform measurements (`measure.py`) |
 | `tb/` | the sequencer's self-checking testbench in Icarus |
 | `layout/` | the Magic script that draws the OTA core from the kit's device generators |
-| `scripts/` | the sequencer's synthesis, its conversion to SPICE and the picture of the drawn core |
+| `model/` | the stage model, its bench and the distortion record |
+| `scripts/` | the sequencer's synthesis, its conversion to SPICE, the picture of the drawn core and the datasheet's tables and curves |
 | `signoff/` | the sign-off configurations of the whole stage and of the drawn OTA, the copy of the locked limits and the open items |
 | `tests/` | unit tests of the measurements, planted faults under `tests/faults/` |
-| `doc/` | the design review, the design failures, the runs outside CI and the picture of the layout |
+| `doc/` | the datasheet with its curves, the design review, the design failures and the runs outside CI |

@@ -4,7 +4,21 @@ The model predicts the differential output that the SAR samples at the end of ea
 
 Cf·(vout − e) − Cs·vin = (Cs + Cf + Cin)·vg(vout),
 
-where vg(vout) is the OTA input (vgp − vgn) that holds a settled output vout and e is what the reset phase leaves of the last sample. A polynomial fit of vg(vout) gives the finite open-loop gain and its compression over the swing. When the reset phase is too slow to clear the summing nodes and the outputs before the top plates open, the held output carries a small part of the previous one, so e is taken in proportion to the previous held output, fitted on the block run. A held error that follows the present input is a gain error, which only the capacitors and the open-loop gain may explain, so it is left to show in the agreement with the transistors. The output reaches the settled value as two poles (natural frequency, damping) with its slope limited to a slew rate, starting when p2 closes. When the SAR switch closes, 22 ns after CLK falls, the DAC pulls the output part of the way toward the previous sample, so the model keeps that sample between holds. The output common mode is a quadratic fit of the held common mode against the differential output.
+where vg(vout) is the OTA input (vgp − vgn) that holds a settled output vout and e is what the reset phase leaves of the last sample. A polynomial fit of vg(vout) gives the finite open-loop gain and its compression over the swing. When the reset phase is too slow to clear the summing nodes and the outputs before the top plates open, the held output carries a small part of the previous one, so e is taken in proportion to the previous held output, fitted on the block run once the DAC term below is taken out. A held error that follows the present input is a gain error, which only the capacitors and the open-loop gain may explain, so it is left to show in the agreement with the transistors. The output reaches the settled value as two poles (natural frequency, damping) with its slope limited to a slew rate, starting when p2 closes. When the SAR switch closes, 22 ns after CLK falls, the DAC pulls the output part of the way toward its previous value, so the model keeps that value between holds. The output common mode is a quadratic fit of the held common mode against the differential output.
+
+## DAC behind its switch
+
+The held output also carries the current that the DAC still draws at the end of the hold. Each side's DAC charges through the SAR switch,
+
+C_dac·dv_dac/dt = G(v_out, v_dac)·(v_out − v_dac),
+
+from the switch closing to the end of the hold, with v_out on the settling waveform and its common mode. Near mid-rail at ss_cold both devices of the switch are in weak inversion and G falls to about 1/(800 kΩ), so a DAC that starts near 0.9 V is still moving when the hold ends. Its current j is drawn from the closed-loop output of the stage in hold. The loop gain falls with frequency, so that output is inductive (R + sL) up to where the loop has no gain left and the output stage's own resistance Rs takes over,
+
+Z(s) = (R + sL) ∥ Rs,
+
+and the held differential output is off by Δv_out = −Z(s)·j, with j the differential current into the DAC. For a current that decays over a few hundred nanoseconds this is close to −(R·j + L·dj/dt). The model integrates it as Δv_out = −Rs·j + w, where L·dw/dt + (R + Rs)·w = Rs²·j, and takes it at the end of the hold. The DAC then keeps its voltage into the next hold, so the error follows the signal's history. G is not a smooth function of the signal, so at ss_cold the term puts a spur on every odd harmonic. At tt and ff_hot the switch is 10 kΩ or less at 0.9 V and the DAC settles within a few tens of nanoseconds, so the term vanishes there.
+
+G is the switch's DC conductance, swept over the mean and the difference of its two terminals and interpolated in its logarithm. R, L and Rs are fitted to an AC run of the hold state with the switch open, from 10 kHz to 3.2 MHz, and every point must lie within 5% of the fitted Z. C_dac is the fixture's MIM capacitor, measured at the corner like the units of Cs and Cf.
 
 The input-referred noise adds two parts in power:
 
@@ -24,13 +38,17 @@ make netlists
 signoff sim signoff/boundswing.toml model --corner tt
 ```
 
-It prints its progress on stderr and three figures on stdout. It exits with 1 and prints no figure when a simulation fails, a value is missing or a fit fails.
+It prints its progress and every fitted parameter on stderr and three figures on stdout. It exits with 1 and prints no figure when a simulation fails, a value is missing or a fit fails.
 
 | Figure | Meaning |
 |---|---|
 | agreement_mv | largest difference of the held differential output, model against the whole circuit, over four holds (+0.2, −0.15, +0.075 and −0.2 V in) |
 | sfdr_db | SFDR of 4096 coherent samples of a 1.2 Vpp differential output (0.15 V input amplitude, 383 cycles) through the model |
 | noise_uv | input-referred rms noise, an estimate |
+
+The sine is solved as a periodic record, so its first hold follows its last one and the spectrum has no start.
+
+The bench also writes `model.json` into `$SIGNOFF_DIR`. It holds the corner, the three figures, every fitted parameter with its unit, the two noise parts (input-referred µV), the reset memory (V/V of the previous held output) and the 4096 held outputs of the sine, for plots.
 
 The OTA in these runs is the C-only extraction of its drawn core, the other blocks are schematics. The bench adds the extracted wire capacitors on the summing nodes to Cf and Cin, so a coupling from an output to a summing node moves the model as it moves the transistors.
 
@@ -43,13 +61,41 @@ signoff writes only the bench's own cell (ota) into `$SIGNOFF_NETLIST`. The benc
 | hold.sp | the top level without its sequencer, force and preset from sources as after a wake, the fixture's DAC load | six holds (5 mV, +0.2, −0.2, +0.1, −0.1 and 0 V in) for the settling, memory and common-mode fits, and every capacitor-held node for the ties |
 | sweep.sp | bias_ref and ota, phase lines at their hold levels | the servo DC sweep of vg(vout) from −0.9 to +0.9 V, Cin from the input pair's gate capacitance, and Cs and Cf from one MIM unit at the corner |
 | noise.sp | as hold.sp, held in hold | the output noise for the estimate |
+| impedance.sp | as noise.sp, SAR switch open | the closed-loop output impedance for R, L and Rs |
+| switch.sp | the fixture's SAR switch alone, closed | its DC current for G |
 | whole.sp | `ip/boundswing.spice` in `benches/fixture.spice` | the held outputs that the model must match |
 
 At DC the capacitor-held nodes of the hold state have no defined level, so the static decks tie them to their values from hold.sp. The summing nodes come from a servo that sets the differential output to the swept target. The level-shifted gates follow vo1 by the capacitive divider measured in hold.sp, and each common-mode control node follows its stage's output common mode, which closes both loops at DC. The ties are 1 GH inductors, so they open above a few hertz and the noise run sees the hold's own capacitors.
 
 The ties name the OTA's internal nodes gpp, gpn, gnp, gnn, vo1p and vo1n, which the drawn core labels on metal, the top-level control nodes vctl1 and vctl2, where boundswing.spice joins the OTA's gate-side and sense-side ports, and the bootstrapped gates xhp.g and xhn.g of the sampling network. If one of them is renamed, or is not labelled in the layout, the bench stops before its first simulation and prints no figure.
 
-A run takes about 2.5 minutes at tt on one core, most of it in the two transients.
+A run takes about 3 minutes at tt on one core, most of it in the two transients.
+
+## Distortion record
+
+The record checks the model's spectrum against the transistors. It runs the whole circuit on a coherent sine of 64 holds (7 cycles, 1.2 Vpp differential out) and the model on the same levels. Twelve leading holds carry the record's last twelve levels and are not counted, because the output common mode settles for about ten holds after the wake and the switch's conductance near mid-rail follows it. Seven cycles put harmonics 2 to 5 in bins 14, 21, 28 and 29. It is too long for CI, so it is a bench of `benches/crossings.toml`:
+
+```
+signoff sim benches/crossings.toml record --corner ss_cold
+```
+
+| Figure | Meaning |
+|---|---|
+| hd3_db, sfdr_db | third harmonic and SFDR of the 64 held outputs on transistors |
+| floor_db | largest bin that is neither the fundamental nor harmonics 2 to 5 |
+| model_hd3_db, model_sfdr_db | the same through the model |
+
+A harmonic is resolved only where it stands well above floor_db. A record takes 13 to 18 minutes on one core and writes the inputs and both held outputs to `record.txt`.
+
+The records as run:
+
+| Corner | hd3_db | sfdr_db | floor_db | model_hd3_db | model_sfdr_db |
+|---|---|---|---|---|---|
+| ss_cold | −101.9 | 101.9 | −103.2 | −97.9 | 97.9 |
+| tt | −117.1 | 113.2 | −113.2 | −138.0 | 138.0 |
+| ff_hot | −115.7 | 112.5 | −112.5 | −134.5 | 134.5 |
+
+At ss_cold the spurs come from the DAC term, and the model's third harmonic is 4.0 dB above the transistors'. That is more than the 3 dB that the record was meant to show. The record itself resolves the third harmonic there to about ±3 dB: a maximum step of 0.5 ns in place of 2 ns moves single bins by up to −110 dB of the fundamental, and with an ideal SAR switch the transistors still show a third harmonic near −108 dB that the model does not have. The third harmonic of the difference between the transistors and the model (3.1 µV) has the size and phase of that one (2.4 µV). At tt and ff_hot the DAC settles within the hold, the third harmonic lies below the floor, and the record only shows that the SFDR is above 112 dB.
 
 ## Tests
 
@@ -57,4 +103,4 @@ A run takes about 2.5 minutes at tt on one core, most of it in the two transient
 python3 -m pytest -q tests/test_model.py
 ```
 
-The tests check the model against known answers (exactly 4× with an ideal OTA, the loop-gain error, a critically damped residue, a slew ramp, the DAC's pull, the kT/C value), the fits against synthetic data, the SFDR against known cubic and second-order distortion, and that a missing or garbled simulator output fails.
+The tests check the model against known answers (exactly 4× with an ideal OTA, the loop-gain error, a critically damped residue, a slew ramp, the DAC's pull, the error left by a DAC behind a weak switch, the kT/C value), the fits against synthetic data (including the switch table and the output impedance), the SFDR and harmonics against known distortion, and that a missing or garbled simulator output fails.
