@@ -139,8 +139,8 @@ and one corner of the resistors and capacitors:
      - low
 
 The crossings between them (for example ss at 85 °C with the low resistor
-and capacitor corner) are run outside CI, and the design failures and runs
-outside CI record them.
+and capacitor corner) are run outside CI, and the document Runs outside CI
+records them.
 
 Electrical characteristics
 --------------------------
@@ -220,9 +220,9 @@ sign-off run are in the last tables of the electrical characteristics.
 .. figure:: timing.png
 
    A wake at tt from the wake bench of the sign-off run (outputs starting at
-VSS, first CLK edge 50 ns after PD release). The forced reset is shaded from
-PD release to READY, and the SAR's sampling windows after READY are shaded
-from 20 ns after each CLK fall to 10 ns before the next rise.
+   VSS, first CLK edge 50 ns after PD release). The forced reset is shaded
+   from PD release to READY, and the SAR's sampling windows after READY are
+   shaded from 20 ns after each CLK fall to 10 ns before the next rise.
 
 Typical curves
 --------------
@@ -338,7 +338,7 @@ VCM, but at ss_cold the reset switches pass 0.9 V near threshold, so the
 outputs and the summing nodes are not quite at VCM when the top plates
 open. The model fits that residue as a fraction of the previous held output
 (the first row of the model table above). At ss_cold it is about 0.13 mV for
-each volt of the previous output, and at tt and ff_hot it is 10 to 25 µV
+each volt of the previous output, and at tt and ff_hot it is 10 and 23 µV
 per volt. The gain error and settling rows include it, because their benches
 step the input from one full-scale sample to the other.
 

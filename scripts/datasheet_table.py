@@ -24,14 +24,14 @@ SECTIONS = [
         ("gain_error_mismatch", "Closed-loop gain error, 30 mismatch samples", "extracted"),
         ("output_cm", "Output common mode from 0.9 V", "extracted"),
         ("output_cm_mismatch", "Output common mode from 0.9 V, 30 mismatch samples", "extracted"),
-        ("input_offset", "Input offset at 3σ, 30 mismatch samples (stretch)", "extracted"),
+        ("input_offset", "Input offset at 3σ, 30 mismatch samples, stretch", "extracted"),
         ("dac_previous", "DAC voltage just before the SAR switch closes (previous −0.8 V sample)", "extracted"),
     ]),
     ("Settling and linearity", [
         ("settle_time", "Settling to 0.1% after a 1.6 Vpp step", "extracted"),
         ("sfdr", "SFDR at 1.2 Vpp differential output", "model"),
         ("model_agreement", "Model against the whole circuit, held output", "model"),
-        ("input_noise", "Input-referred noise (stretch)", "estimate"),
+        ("input_noise", "Input-referred noise, stretch", "estimate"),
     ]),
     ("Supply, power-down and wake", [
         ("active_current", "Active supply current", "extracted"),
@@ -149,7 +149,7 @@ def cells(row, found):
         return corner_cells, f"{number(min(samples))} to {number(max(samples))} (3σ)"
     if samples:
         worst = max(samples) if "max" in row else min(samples)
-        return corner_cells, f"{number(worst)} of {len(samples)}"
+        return corner_cells, f"{number(worst)}, worst of {len(samples)}"
     if not any(corner_cells):
         fail(f"row {row['name']} has no figure at {', '.join(CORNERS)}")
     return corner_cells, ""

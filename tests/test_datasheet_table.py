@@ -38,10 +38,10 @@ def test_corner_figures_land_in_their_columns():
 def test_worst_sample_follows_the_limit_side(order):
     samples = [("tt sample 1", 3.0, "mV"), ("tt sample 2", 17.0, "mV"), ("tt sample 3", 9.5, "mV")][::order]
     _, mismatch = datasheet_table.cells(LIMITS["output_cm_mismatch"], [("tt", 8.1, "mV"), *samples])
-    assert mismatch == "17.00 of 3"
+    assert mismatch == "17.00, worst of 3"
     low_side = {"name": "gain", "min": 74, "unit": "dB"}
     _, mismatch = datasheet_table.cells(low_side, [("tt", 100.0, "dB"), *samples])
-    assert mismatch == "3.000 of 3"
+    assert mismatch == "3.000, worst of 3"
 
 
 def test_three_sigma_row_shows_both_bounds():

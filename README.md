@@ -64,7 +64,7 @@ The OTA is drawn by one Magic script, `layout/ota.tcl`, which places the kit's d
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of this release, which ran `signoff run signoff/ota.toml` and `signoff run signoff/boundswing.toml`. Both ended in SIGNOFF PASS. The items of `signoff/pending` remain open. In the whole-stage rows the OTA is the C-only extraction of its drawn core and the other blocks are schematics ("extracted OTA"). The block rows of bias_ref, sc_network and phase_gen are schematics. Model rows are marked as such, and the noise is an estimate.
+Every figure below comes from the sign-off run that `make datasheet` made on this release's sources (`signoff run --only spec` on both configurations), the same run that the datasheet's tables name. CI repeats it on every landing. The items of `signoff/pending` remain open. In the whole-stage rows the OTA is the C-only extraction of its drawn core and the other blocks are schematics ("extracted OTA"). The block rows of bias_ref, sc_network and phase_gen are schematics. Model rows are marked as such, and the noise is an estimate.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -72,21 +72,21 @@ Every figure below comes from one `.ci/run` on a clean clone of this release, wh
 | Settling to 0.1% after a 1.6 Vpp step (settle_time) | ≤ 400 ns | 124.8 | 229.3 | 114.2 | extracted OTA |
 | Closed-loop gain error (gain_error) | ≤ 0.5 % | 0.0039 | 0.017 | 0.0070 | extracted OTA |
 | Output common-mode error (output_cm) | ≤ 25 mV | 8.1 | 4.6 | 9.4 | extracted OTA |
-| Active supply current (active_current) | ≤ 170 µA | 100.6 | | | extracted OTA |
+| Active supply current (active_current) | ≤ 170 µA | 100.5 | | | extracted OTA |
 | Power-down current (sleep_current) | ≤ 2 µA | | | 0.0053 | extracted OTA |
 | Wake from PD release (wake_time) | ≤ 10 µs | 7.13 | 7.21 | 7.10 | extracted OTA |
 | First hold after READY, common mode (wake_output_cm) | ≤ 25 mV | 7.5 | 4.4 | 9.0 | extracted OTA |
-| SFDR at 1.2 Vpp (sfdr) | ≥ 66 dB | 138.0 | 136.2 | 134.5 | model, extracted OTA |
+| SFDR at 1.2 Vpp (sfdr) | ≥ 66 dB | 138.0 | 98.7 | 134.5 | model, extracted OTA |
 | Model against transistors (model_agreement) | ≤ 1.5 mV | 0.015 | 0.069 | 0.044 | model and extracted OTA |
 | Gain error, 30 mismatch samples (gain_error_mismatch) | ≤ 0.5 % | 0.060 worst | | | extracted OTA |
 | Output common mode, 30 mismatch samples (output_cm_mismatch) | ≤ 25 mV | 17.0 worst | | | extracted OTA |
-| OTA open-loop gain at the hold operating point (ota_gain) | ≥ 74 dB | 106.7 | 105.5 | 103.8 | extracted OTA |
-| Same, with the outputs near ±0.77 V (ota_gain_swing) | ≥ 74 dB | 106.4 | 105.2 | 103.5 | extracted OTA |
+| OTA open-loop gain at the hold operating point (ota_gain) | ≥ 74 dB | 106.7 | 105.5 | 103.9 | extracted OTA |
+| Same, with the outputs near ±0.77 V (ota_gain_swing) | ≥ 74 dB | 106.4 | 105.2 | 103.6 | extracted OTA |
 | Differential phase margin (phase_margin) | ≥ 60° | 64.0 | 70.9 | 72.5 | extracted OTA |
 | Same, from a 1 mV step in hold (phase_margin_step) | ≥ 60° | 65.6 | 73.0 | 71.2 | extracted OTA |
-| First-stage common-mode margin (phase_margin_cm1) | ≥ 45° | 89.1 | 73.7 | 88.6 | extracted OTA |
-| Second-stage common-mode margin (phase_margin_cm2) | ≥ 45° | 121.2 | 103.0 | 120.8 | extracted OTA |
-| Stability deck operating point against its transient | ≤ 5 mV | 1.62 | 0.70 | 1.54 | extracted OTA |
+| First-stage common-mode margin (phase_margin_cm1) | ≥ 45° | 89.1 | 73.6 | 88.6 | extracted OTA |
+| Second-stage common-mode margin (phase_margin_cm2) | ≥ 45° | 121.2 | 102.8 | 120.8 | extracted OTA |
+| Stability deck operating point against its transient | ≤ 5 mV | 1.63 | 0.50 | 1.54 | extracted OTA |
 | Net coupling from the outputs to vgp and vgn (coupling_vgp, coupling_vgn) | ≤ 0.1 fF | 0.020 | 0.020 | 0.019 | extracted OTA alone |
 | Capacitance of vgp and vgn (summing_node_load) | ≤ 170 fF | 166.1 | 168.5 | 164.7 | extracted OTA alone |
 | Reference current after a slow ramp (startup_ramp) | ≥ 1 µA | 4.95 | 3.43 | 6.97 | schematic |
@@ -100,7 +100,7 @@ Every figure below comes from one `.ci/run` on a clean clone of this release, wh
 | Input-referred noise (stretch) | ≤ 150 µV | 146.2 | 96.3 | 182.5, missed | model estimate, extracted OTA |
 | Input offset at 3σ, 30 samples (stretch) | ≤ 5 mV | 3.18 | | | extracted OTA |
 
-The same CI run took 7 minutes 12 seconds on 8 cores, from installing the packages to printing the open items. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `doc/outside_ci.rst` records its figures.
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `doc/outside_ci.rst` records its figures.
 
 ## Getting started
 

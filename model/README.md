@@ -31,10 +31,15 @@ ngspice has no periodic noise analysis, so `noise_uv` is an estimate. The hold p
 
 ## Running the bench
 
-The bench runs at one corner through signoff:
+The bench runs at one corner through signoff. From the project's root,
 
 ```
-make netlists
+make model CORNER=ss_cold
+```
+
+runs it at ss_cold (tt when CORNER is not given) into `build/model/CORNER`, prints the rows that it feeds, and then prints its figures, the two noise parts and every fitted parameter from its `model.json` (`model/summary.py`). Without make, build the netlists with `make netlists`, put `build/venv/bin` on PATH and run
+
+```
 signoff sim signoff/boundswing.toml model --corner tt
 ```
 
