@@ -135,22 +135,25 @@ def switch_run(corner, folder, fixture_text):
     return fit.switch_conductance(columns["v(mean)"], columns["v(half)"], columns["i(vprobe)"])
 
 
+def tied_run(deck, name, folder, values):
+    """Run a deck of the tied hold state and check that its operating point keeps the transient's."""
+    found = spice.read_values(spice.run(deck, name, folder, minutes=2))
+    check_operating_point(spice.need(found, ["op_outp", "op_outn"], name), values, name)
+    return found
+
+
 def impedance_run(corner, folder, top_text, fixture_text, values, following):
     report("output impedance: AC run of the hold state, SAR switch open")
-    text = spice.run(decks.impedance_deck(corner["SIGNOFF_HEADER"], corner["netlists"], top_text, fixture_text,
-                                          values, following), "impedance", folder, minutes=2)
-    check_operating_point(spice.need(spice.read_values(text), ["op_outp", "op_outn"], "impedance"), values,
-                          "impedance")
+    tied_run(decks.impedance_deck(corner["SIGNOFF_HEADER"], corner["netlists"], top_text, fixture_text, values,
+                                  following), "impedance", folder, values)
     columns = spice.read_table(folder / "impedance.dat", ["frequency", "resistance", "reactance"])
     return fit.fit_output_impedance(columns["frequency"], columns["resistance"], columns["reactance"])
 
 
 def noise_run(corner, folder, top_text, fixture_text, values, following):
     report("noise: .noise of the hold state, an estimate")
-    text = spice.run(decks.noise_deck(corner["SIGNOFF_HEADER"], corner["netlists"], top_text, fixture_text,
-                                      values, following), "noise", folder, minutes=2)
-    found = spice.read_values(text)
-    check_operating_point(spice.need(found, ["op_outp", "op_outn"], "noise"), values, "noise")
+    found = tied_run(decks.noise_deck(corner["SIGNOFF_HEADER"], corner["netlists"], top_text, fixture_text, values,
+                                      following), "noise", folder, values)
     (total,) = spice.need(found, ["onoise_total"], "noise")
     return total
 

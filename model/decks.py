@@ -250,30 +250,38 @@ ac lin 1 1meg 1meg
 """
 
 
+def tied_hold_deck(title, name, header, netlist, top_text, fixture_text, values, following, analysis,
+                   dac_closed=True, sources=""):
+    """The hold state at its tied operating point, which the deck prints for the bench to check, then ANALYSIS."""
+    return f"""boundswing model, {title}
+{includes(header, netlist)}
+{block_circuit(top_text, fixture_text, static=True, dac_closed=dac_closed)}
+* ties
+{tie_lines(values, following)}{sources}
+.control
+set num_threads=1
+echo "{name}: operating point"
+op
+let op_outp = v(outp)
+let op_outn = v(outn)
+print op_outp op_outn
+{analysis}
+.endc
+.end
+"""
+
+
 def noise_deck(header, netlist, top_text, fixture_text, values, following, start=100, stop=1e10):
     """Noise on the DAC in the hold state, integrated from START to STOP Hz.
 
     The DAC is the node that the SAR samples, so its switch limits the band and adds its own noise.
     """
-    return f"""boundswing model, OTA noise in hold
-{includes(header, netlist)}
-{block_circuit(top_text, fixture_text, static=True)}
-* ties
-{tie_lines(values, following)}
-.control
-set num_threads=1
-echo "noise: operating point"
-op
-let op_outp = v(outp)
-let op_outn = v(outn)
-print op_outp op_outn
-echo "noise: {start:g} Hz to {stop:g} Hz"
+    analysis = f"""echo "noise: {start:g} Hz to {stop:g} Hz"
 noise v(dacp,dacn) vtarget dec 10 {start:g} {stop:g}
 setplot noise2
-print onoise_total
-.endc
-.end
-"""
+print onoise_total"""
+    return tied_hold_deck("OTA noise in hold", "noise", header, netlist, top_text, fixture_text, values, following,
+                          analysis)
 
 
 def impedance_deck(header, netlist, top_text, fixture_text, values, following, start=1e4, stop=3.2e6):
@@ -282,30 +290,15 @@ def impedance_deck(header, netlist, top_text, fixture_text, values, following, s
     A current of 0.5 A ac enters OUTP and leaves OUTN, so v(outp, outn) reads the impedance that
     a differential current of 1 A meets.
     """
-    return f"""boundswing model, output impedance in hold
-{includes(header, netlist)}
-{block_circuit(top_text, fixture_text, static=True, dac_closed=False)}
-* ties
-{tie_lines(values, following)}
-iout outn outp dc 0 ac 0.5
-
-.control
-set num_threads=1
-echo "impedance: operating point"
-op
-let op_outp = v(outp)
-let op_outn = v(outn)
-print op_outp op_outn
-echo "impedance: {start:g} Hz to {stop:g} Hz"
+    analysis = f"""echo "impedance: {start:g} Hz to {stop:g} Hz"
 ac dec 10 {start:g} {stop:g}
 let resistance = real(v(outp, outn))
 let reactance = imag(v(outp, outn))
 set wr_singlescale
 set wr_vecnames
-wrdata impedance.dat resistance reactance
-.endc
-.end
-"""
+wrdata impedance.dat resistance reactance"""
+    return tied_hold_deck("output impedance in hold", "impedance", header, netlist, top_text, fixture_text, values,
+                          following, analysis, dac_closed=False, sources="iout outn outp dc 0 ac 0.5\n")
 
 
 def sar_switch(fixture_text, side="dacp"):

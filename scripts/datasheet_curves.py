@@ -14,7 +14,9 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
+from model import decks, figures  # noqa: E402
 
 GENERATOR = "scripts/datasheet_curves.py"
 CONFIG = "signoff/boundswing.toml"
@@ -22,8 +24,8 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 COLORS = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ff_hot": "#d62728"}
 
 # SAR switch of benches/fixture.spice, from the dac_on and dac_off sources, edge middles
-SAR_CLOSE = 20e-9
-SAR_OPEN = 10e-9
+SAR_CLOSE = decks.DAC_CLOSE
+SAR_OPEN = decks.DAC_OPEN
 
 # Limits and windows of the measurements
 SETTLE_TOLERANCE = 1e-3
@@ -398,12 +400,13 @@ def read_model(runs, corner):
 
 def spectrum_db(outputs, cycles):
     """Magnitude of an unwindowed coherent record in dB from its fundamental, and its SFDR."""
+    try:
+        sfdr = figures.sfdr_db(outputs, cycles)
+    except figures.MeasureError as error:
+        raise CurveError(str(error)) from None
     magnitude = np.abs(np.fft.rfft(outputs))
-    if not 0 < cycles < len(magnitude) or magnitude[cycles] <= 0:
-        raise CurveError(f"no fundamental in bin {cycles}")
     level = 20 * np.log10(np.maximum(magnitude / magnitude[cycles], 1e-15))
-    spurs = np.delete(level, [0, cycles])
-    return level, float(-np.max(spurs))
+    return level, sfdr
 
 
 def spectrum(runs, doc, sample_rate=500e3):
