@@ -29,9 +29,4 @@ xnetwork VDD 0 INP INN VCM vgp vgn fbp fbn q1 q1_b p1e p1e_b p2 p2_b sc_network
 * Next stage, SAR switch closed and its DAC
 vdac_on dac_gate 0 {vdd}
 vdac_off dac_gate_b 0 0
-xsw_pn OUTP dac_gate DACP 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsw_pp OUTP dac_gate_b DACP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsw_nn OUTN dac_gate DACN 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsw_np OUTN dac_gate_b DACN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xdac_p DACP 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-xdac_n DACN 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+.include sar_dac.spice

@@ -109,7 +109,8 @@ Operating conditions
      - it charges the top and bottom plates at every phase change
    * - Load on each output
      - 1 pF
-     - the SAR's DAC behind its switch (NMOS 1/0.15 µm, PMOS 2/0.15 µm)
+     - the SAR's DAC behind its switch (TG of 16/0.15 µm NMOS and 32/0.15 µm
+       PMOS, with half-size dummies on the DAC side)
 
 The sign-off corners pair each MOS corner with one supply, one temperature
 and one corner of the resistors and capacitors:
@@ -265,7 +266,7 @@ The OTA in every curve is the C-only extraction of its drawn core.
 
 .. figure:: ota_layout.png
 
-   The drawn OTA core, 146.5 µm by 253.4 µm, from ``make picture``.
+   The drawn OTA core, 146.5 µm by 285.8 µm, from ``make picture``.
 
 Application notes
 -----------------
@@ -298,8 +299,9 @@ Driving the SAR's capacitor DAC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The outputs are specified into the SAR's capacitor DAC of 1 pF per side
-behind its switch, as in the benches (an NMOS of 1/0.15 µm beside a PMOS of
-2/0.15 µm, each gate driven through 1 kΩ). Close the switch no earlier than
+behind its switch, as in the benches (a TG of a 16/0.15 µm NMOS beside a
+32/0.15 µm PMOS, each gate driven through 1 kΩ, with half-size dummies on the
+DAC side). Close the switch no earlier than
 20 ns after CLK falls, when the p2 switches have closed and the OTA is in
 feedback, and open it no later than 10 ns before CLK rises, when the top
 plates are about to be reset. The output is within 0.1% of its final value
@@ -312,16 +314,27 @@ the DAC still at the previous −0.8 V just before it closes). The OTA
 recovers from that kick within the hold, and the settling figure includes it.
 A DAC larger than 1 pF per side, or a switch of higher resistance, slows the
 settling and needs the settle bench rerun with your load in
-``benches/fixture.spice``.
+``benches/sar_dac.spice``.
 
-Choose the SAR switch so that it passes mid-rail at 1.62 V and −40 °C. The
-benches' switch measures about 0.8 MΩ at 0.9 V at ss_cold, where both of
-its devices are in weak inversion (10 kΩ at tt and 2 kΩ at ff_hot, see the
-model table). With it, a DAC side that must end near 0.9 V is still 40 to
-116 mV away when the hold ends, although OUTP and OUTN have settled. The
-stage's outputs meet every row with that switch, but the SAR would convert
-the DAC's lag. A bootstrapped switch, like the stage's own input switches,
-removes the dead zone.
+Choose the SAR switch so that it passes mid-rail at 1.62 V and −40 °C,
+where the sum of the NMOS and PMOS thresholds exceeds the supply. The
+benches' TG measures about 50 kΩ at 0.9 V at ss_cold (see the model table),
+so the DAC follows the output with a time constant near 60 ns there. A TG of
+1/0.15 and 2/0.15 µm measured 0.8 MΩ, and left a DAC side that must end
+near 0.9 V up to 116 mV short of the output when the hold ended, although
+OUTP and OUTN had settled. A wide TG puts its channel charge on the DAC
+when it opens (9 mV differential at ss_cold for the benches' TG without its
+dummies), so either cancel it with dummies or bottom-plate sampling, or use
+a bootstrapped switch like the stage's own input switches. Even with the
+dummies the benches' DAC keeps about 0.2% more than the output on a
+full-scale sample (dac_previous), which is a gain error of the SAR's, not of
+the stage's outputs.
+
+The outputs are compensated for the whole DAC behind a low-resistance switch,
+which is the heaviest load at the loop's crossover. A switch of several
+kilohms hides part of the DAC there. That case was not rerun with this
+compensation, so rerun the stability bench with your switch in
+``benches/sar_dac.spice``.
 
 Drive INP and INN from a source that settles on 1 pF per side within the
 sample phase (the benches use 1 kΩ per side) and keep the input common mode

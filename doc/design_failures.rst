@@ -243,10 +243,33 @@ Drawn core
        mismatch, and 45 mV of common-mode error in the holds after it
      - The output clamps (8/16 µm) pass 0.9 V near threshold at ss_cold and
        could not hold the outputs against the stage's mismatch.
-     - Partly fixed. The clamps' PMOS is 32 µm, and the worst sample fell to
-       28.8 mV. In the offset bench's 100 ns forced periods the outputs still
-       end 80 to 120 mV above VCM at ss_cold, and one sample of 30 misses the
-       25 mV row there, which ``signoff/pending`` lists.
+     - The clamps' PMOS is 32 µm, and the worst sample fell to 28.8 mV, still
+       above the 25 mV row (next row).
+   * - 28.8 mV of output common mode in one of 30 mismatch samples at
+       ss_cold, converging over several periods (+41, +29, +32, +21 mV)
+     - The control node's preset gates (0.42/0.84 µm) pass vref of the
+       output loop, near 0.73 V, where at ss_cold the NMOS is in weak
+       inversion under body effect and the PMOS is off. In the offset bench's
+       200 ns preset vctl2 came only 8 of 31 mV toward vref, so C2 kept the
+       output level of the forced reset, and each refresh then removed a third
+       of the error.
+     - The preset gates on both control nodes are 4/8 µm. On the old
+       extraction with only those gates widened, the same sample's worst hold
+       fell to 7.5 mV, and vctl2 reached vref within the preset. The 30
+       samples at ss_cold now end every hold within 9.7 mV of 0.9 V.
+   * - Differential phase margin 48.0° at tt and 46.1° at ss_hot_rc_low
+       once the benches' SAR switch passed the whole DAC (row 60°)
+     - The stability deck had kept the 1/2 µm SAR switch after the settle
+       fixture moved to 16/32 µm. At 10 kΩ that switch had hidden about
+       half of the 1 pF DAC at the 17 MHz crossover, and the first
+       compensation (Cc 0.6 pF, Rz 3 kΩ, below the level-shifted output
+       stage's 1/gm, so its zero was in the right half plane) relied on it.
+     - The fixture and the hold-state circuit now include one file for the
+       switch and the DAC. Cc is 0.8 pF (17.17 by 23.3 µm) and Rz 9.6 kΩ
+       (38 µm), which puts the zero in the left half plane below the output
+       pole: 74.4° at tt and 70.8° at ss_hot_rc_low (a hand-edited copy of
+       the extraction for the latter). At 45 µm the zero and its pole
+       slowed the settling at tt from 183 to 194 ns.
    * - vo1 carries 150 fF and each output 110 fF of wiring, against budgets
        of 30 fF and 40 fF
      - The 112 µm vo1 short alone brings 23 fF between the two sides, the MIM
@@ -259,7 +282,9 @@ Drawn core
        vo1, about 55 fF are inside the devices and the MIM edges (the short
        between the sides, the plates' edges to gpp and gnp), which no
        routing removes. The rows that these nets move (settle_time,
-       phase_margin and output_cm) are judged on the extraction.
+       phase_margin and output_cm) are judged on the extraction. The budgets
+       were restated after review as the extraction's load with the DAC
+       attached (see the design review).
 
 Benches for the drawn core
 --------------------------
@@ -297,6 +322,20 @@ Benches for the drawn core
      - ``signoff sim`` was run outside make, without the project's Python
        environment on PATH.
      - Run it through make, or with ``build/venv/bin`` on PATH.
+   * - At ss_cold the DAC ended its window up to 116 mV from the output,
+       and the DAC's own spectrum at 1.2 Vpp had a third harmonic near
+       −27 dB, while OUTP and OUTN met every row
+     - The benches' SAR switch was a TG of 1/0.15 and 2/0.15 µm. At 1.62 V
+       and −40 °C both devices are in weak inversion near 0.9 V, and it
+       measured about 0.8 MΩ there, so the 1 pF DAC could not follow the
+       output within 970 ns.
+     - The TG is 16/0.15 and 32/0.15 µm (about 50 kΩ at 0.9 V at ss_cold).
+   * - With the wide TG the settle bench's DAC read −809 mV before its
+       switch closed, against −800 mV within 1% (dac_previous)
+     - The TG's channel charge lands partly on the DAC when it opens, and it
+       follows the signal level, so it is differential.
+     - Half-size dummies on the DAC side take the charge up. dac_previous
+       reads −800.6 mV at ss_cold and −801.7 mV at ff_hot.
 
 Input-noise attempts
 --------------------

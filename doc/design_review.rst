@@ -202,3 +202,58 @@ goes wrong once the core is drawn, extracted and simulated again.
      - The rows bootstrap_vds and bootstrap_gate (2.05 V) of the switches
        bench at every corner, and the device-voltage deck of ``make
        crossings`` at ff_hot, recorded in the runs outside CI.
+
+Review of the changes after the drawn core
+------------------------------------------
+
+Three later changes were read by a reviewer with no part in them, who worked
+cases by hand and with single-bench runs on a copy of the sources: wider
+preset gates on the control nodes, a SAR switch in the benches that passes
+mid-rail at ss_cold, and the wire budgets of vo1 and the outputs, which the
+drawn core exceeds. The preset gates were found sound (they move the first
+hold's output common mode by +4.1 mV at ff_hot and pass both references at
+every corner). The other findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 22 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The phase margins were taken with the DAC partly hidden
+     - The stability and OTA gain decks kept their own copy of the old
+       1/2 µm SAR switch, about 10 kΩ at tt, which hid half of the 1 pF DAC
+       at the 17 MHz crossover. With the 16/32 µm switch the differential
+       margin read 48.0° at tt and 46.1° at ss_hot_rc_low.
+     - serious
+     - The fixture and the hold-state circuit include one file for the switch
+       and the DAC (``benches/sar_dac.spice``). Cc is 0.8 pF and Rz 9.6 kΩ.
+     - phase_margin and phase_margin_step at every corner on the extraction,
+       and the stability step of ``make crossings``.
+   * - The wire budgets are not the load that the output pole sees
+     - The per-net totals count the line-to-line capacitance once and
+       couplings that sit across Cc, Cbp and Cbn as load, and the settling
+       line assumes 65 to 75° of margin without a phase-margin line.
+     - minor
+     - The budgets are stated as the extraction's load of each net to AC
+       ground, about 155 fF on vo1 and 170 fF on each output, with a
+       phase-margin line taken with the DAC fully attached.
+     - phase_margin at every corner on the extraction and at the crossings.
+   * - A low-resistance SAR switch raises the noise estimate
+     - The DAC now sees the OTA's whole noise band, which the old switch's
+       16 MHz pole had cut. The hold part at tt rose from 99.0 to 114.9 µV
+       and the total to 157.4 µV with Cc at 0.6 pF.
+     - minor
+     - The noise figures of the open stretch row are taken with the new
+       switch and the larger Cc.
+     - input_noise (stretch) at every corner.
+   * - The SAR switch's own charge stays on the DAC
+     - With the dummies the opening edge still leaves −1.4 mV on the −0.8 V
+       sample at tt (0.18% on what the SAR converts, 0.21% at ff_hot).
+     - minor
+     - None in the IP, because the rows judge OUTP and OUTN. The datasheet
+       tells you to cancel the switch's charge on the SAR's side.
+     - dac_previous (1%) at every corner.

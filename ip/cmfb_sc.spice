@@ -17,8 +17,12 @@ xpsp sp pre VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4
 xpsp2 sp pre_b VCM VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xpsn sn pre VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpsn2 sn pre_b VCM VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xpc vctl pre vref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xpc2 vctl pre_b vref VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+* The control-node gate is 4/8 because the output loop's vref sits near 0.73 V, where at
+* ss_cold the NMOS is in weak inversion under body effect and the PMOS is off. At 0.42/0.84
+* a 200 ns preset left vctl 23 mV short of vref, and the output common mode 29 mV off on one
+* mismatch sample.
+xpc vctl pre vref VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpc2 vctl pre_b vref VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * refresh capacitors C1, 75 fF
 xc1p tp bp sky130_fd_pr__cap_mim_m3_1 w=6 l=6

@@ -26,8 +26,10 @@ xcbpn gpn vo1n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcbnp gnp vo1p sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcbnn gnn vo1n sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-* Miller capacitors, 0.6 pF
-xccp ccp OUTP sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xccn ccn OUTN sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
+* Miller capacitors, 0.8 pF
+* At 0.6 pF the differential phase margin fell to 48 deg at tt once the SAR switch passed
+* the whole DAC at the crossover. The width stays at 17.17 to keep clear of the vo1 trunks.
+xccp ccp OUTP sky130_fd_pr__cap_mim_m3_1 w=17.17 l=23.3
+xccn ccn OUTN sky130_fd_pr__cap_mim_m3_1 w=17.17 l=23.3
 
 .ends ota

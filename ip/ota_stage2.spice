@@ -12,11 +12,11 @@ xmpn OUTN gpn VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 
 xmnn OUTN gnn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xmcn OUTN vctl2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
-* Miller zero resistors, about 3 kohm
-* The kit draws high-po only at fixed widths, so 1.41 um with l = 11.8 stands in for the first
-* cut's 1/8.2 at the same 2.98 kohm at tt.
-xrzp vo1p ccp VSS sky130_fd_pr__res_high_po_1p41 l=11.8
-xrzn vo1n ccn VSS sky130_fd_pr__res_high_po_1p41 l=11.8
+* Miller zero resistors, about 9.6 kohm
+* The zero sits below the output pole that the 1 pF DAC sets, so Rz is well above the level-
+* shifted output stage's 1/gm. Longer than 38 um, the zero and its pole slow the settling at tt.
+xrzp vo1p ccp VSS sky130_fd_pr__res_high_po_1p41 l=38
+xrzn vo1n ccn VSS sky130_fd_pr__res_high_po_1p41 l=38
 
 * level-shift refresh during reset
 xrpp1 gpp p1 vbp2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26

@@ -367,7 +367,7 @@ foreach {tile outp outn vctl vref xsense} {
 
   # Place the PMOS halves
   set gatetracks $Ct0
-  fet p xpc2_$tile 0 [expr {$yTP + 0.42}] 0.84 0.15 1 pre_b $vctl $vref
+  fet p xpc2_$tile 0 [expr {$yTP + 4}] 8 0.15 1 pre_b $vctl $vref
   half p bottom $yTP -1.29 -1 [list \
     xr1tp2_$tile 0.84 0.15 1 q1_b tp $vctl \
     xr2tp2_$tile 0.84 0.15 1 q2_b $vref tp \
@@ -385,7 +385,7 @@ foreach {tile outp outn vctl vref xsense} {
 
   # Place the NMOS halves in the same columns
   set gatetracks $Ct2
-  fet n xpc_$tile 0 [expr {$yTN - 0.21}] 0.42 0.15 1 pre $vctl $vref
+  fet n xpc_$tile 0 [expr {$yTN - 2}] 4 0.15 1 pre $vctl $vref
   half n top $yTN -1.29 -1 [list \
     xr1tp_$tile 0.42 0.15 1 q1 tp $vctl \
     xr2tp_$tile 0.42 0.15 1 q2 $vref tp \
@@ -448,13 +448,13 @@ set cbpbot [expr {$cbptop - 14.4}]
 set cbntop [expr {$cbpbot - 2.0}]
 set cbnbot [expr {$cbntop - 10.25}]
 set cctop [expr {$cbnbot - 2.0}]
-set ccbot [expr {$cctop - 17.57}]
+set ccbot [expr {$cctop - 23.7}]
 mim xcbpp -16.61 $cbpbot 14 14
 mim xcbpn 2.21 $cbpbot 14 14
 mim xcbnp -12.46 $cbnbot 9.85 9.85
 mim xcbnn 2.21 $cbnbot 9.85 9.85
-mim xccp -19.78 $ccbot 17.17 17.17
-mim xccn 2.21 $ccbot 17.17 17.17
+mim xccp -19.78 $ccbot 17.17 23.3
+mim xccn 2.21 $ccbot 17.17 23.3
 
 # Connect vo1 to the Cbp and Cbn bottom plates
 rect metal3 -$xvo1 [expr {$cbpbot + 3.5}] -16.3 [expr {$cbpbot + 4.5}]
@@ -483,11 +483,12 @@ foreach sign {-1 1} {
 }
 
 # Place the nulling resistors, top end to Cc, bottom end to vo1
+set rz 38
 set stack [expr {$ccbot - 1.8}]
-set ry [expr {$stack - 0.7 - 8.545}]
-set rbottom [expr {$ry - 8.545 - 0.8}]
-resistor xrzp -4.0 $ry 11.8
-resistor xrzn 4.0 $ry 11.8
+set ry [expr {$stack - 0.7 - $rz / 2.0 - 2.645}]
+set rbottom [expr {$ry - $rz / 2.0 - 2.645 - 0.8}]
+resistor xrzp -4.0 $ry $rz
+resistor xrzn 4.0 $ry $rz
 foreach sign {-1 1} {
   set x [expr {$sign * 4.0}]
   rect metal4 [expr {$x - 0.3}] [expr {$ccbot + 1.0}] [expr {$x + 0.3}] $stack
@@ -495,8 +496,8 @@ foreach sign {-1 1} {
   via2 $x $stack
   rect metal2 [expr {$x - 0.3}] [expr {$stack - 0.3}] [expr {$x + 0.3}] [expr {$stack + 0.3}]
   via1 $x $stack
-  rect metal1 [expr {$x - 0.3}] [expr {$ry + 7.0}] [expr {$x + 0.3}] [expr {$stack + 0.3}]
-  rect metal1 [expr {$x - 0.3}] [expr {$ry - 7.0}] [expr {$x + 0.3}] [expr {$rbottom - 0.3}]
+  rect metal1 [expr {$x - 0.3}] [expr {$ry + $rz / 2.0 + 1.1}] [expr {$x + 0.3}] [expr {$stack + 0.3}]
+  rect metal1 [expr {$x - 0.3}] [expr {$ry - $rz / 2.0 - 1.1}] [expr {$x + 0.3}] [expr {$rbottom - 0.3}]
   via1 $x $rbottom
   tap $rbottom [expr {$sign < 0 ? "vo1p" : "vo1n"}] $x
 }

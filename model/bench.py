@@ -205,7 +205,7 @@ def build_stage(corner, folder):
     # Find the tied nets, the capacitors and the OTA's input devices
     netlist = gather_cells(corner, folder)
     top_text = spice.top_level(TOP)
-    fixture_text = FIXTURE.read_text()
+    fixture_text = spice.inline(FIXTURE)
     missing = decks.missing_nets(netlist, top_text)
     if missing:
         raise spice.SimulationError(f"no net {missing[0]} for its tie; inside ota it must be a labelled net")
@@ -252,7 +252,7 @@ def build_stage(corner, folder):
            f"fitted within {memory_residual * 1e3:.3f} mV")
     gains = model.open_loop_gain(stage, [0.0, 0.6, -0.6])
     report("OTA gain {:.1f} dB at 0 V, {:.1f} and {:.1f} dB at +0.6 and -0.6 V".format(*(20 * np.log10(gains))))
-    report("SAR switch {:.0f} kohm at VCM, {:.1f} kohm at VCM +-0.3 V, DAC {:.3f} pF".format(
+    report("SAR switch {:.2f} kohm at VCM, {:.2f} kohm at VCM +-0.3 V, DAC {:.3f} pF".format(
         1e-3 / float(switch.conductance(decks.VCM, decks.VCM)),
         1e-3 / float(np.mean(switch.conductance([decks.VCM + 0.3, decks.VCM - 0.3], [decks.VCM + 0.3, decks.VCM - 0.3]))),
         stage.dac * 1e12))

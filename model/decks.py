@@ -304,7 +304,8 @@ wrdata impedance.dat resistance reactance"""
 def sar_switch(fixture_text, side="dacp"):
     """Cards of the fixture's SAR switch on one side with its gate resistors, and the DAC's MIM size (w, l).
 
-    The switch is every transistor on the DAC node. The DAC is the MIM capacitor there.
+    The switch is every transistor from the DAC node to another node. A dummy, with its drain and
+    source both on the DAC, carries no current and is left out. The DAC is the MIM capacitor there.
     """
     switch, gates, size = [], set(), None
     for card in without_dut(fixture_text):
@@ -315,7 +316,7 @@ def sar_switch(fixture_text, side="dacp"):
             continue
         if model == spice.MIM:
             size = (spice.number(parameters["w"]), spice.number(parameters["l"]))
-        elif "fet" in model:
+        elif "fet" in model and nodes[0] != nodes[2]:
             switch.append(card)
             gates.add(nodes[1])
     resistors = [card for card in without_dut(fixture_text)

@@ -474,13 +474,13 @@ def test_summary_keeps_figures_parameters_and_the_sine():
 # Netlist
 
 def test_fixture_switch_and_dac_are_found():
-    cards, size = decks.sar_switch((bench.ROOT / "benches" / "fixture.spice").read_text())
+    cards, size = decks.sar_switch(spice.inline(bench.ROOT / "benches" / "fixture.spice"))
     assert size == (22.3, 22.3)
     assert sorted(card.split()[0] for card in cards) == ["rdac_off", "rdac_on", "xsw_pn", "xsw_pp"]
 
 
 def test_fixture_without_a_switch_fails():
-    fixture = (bench.ROOT / "benches" / "fixture.spice").read_text()
+    fixture = spice.inline(bench.ROOT / "benches" / "fixture.spice")
     for cut in ("xsw_p", "xdac_p", "rdac_on"):
         broken = "\n".join(line for line in fixture.splitlines() if not line.startswith(cut))
         with pytest.raises(spice.SimulationError):

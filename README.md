@@ -47,7 +47,7 @@ After PD is released the sequencer holds the reset phase for two full sample per
 |---|---|---|
 | bias_ref | `ip/bias_ref.spice` | Beta multiplier on res_high_po at about 5 µA a branch, with a start-up branch whose only supply path PD opens. Output lines are copies of the OTA's devices at their own length and width, stacked for current, and the two common-mode references are half-circuit replicas at their real drain voltages. |
 | ota_stage1 | `ip/ota_stage1.spice` | Telescopic cascode with an NMOS input quad (15/1 devices, A B B A), a split 20 µA tail and 5/4 PMOS loads, half of them on the first common-mode loop. |
-| ota_stage2 | `ip/ota_stage2.spice` | Class-AB common-source output on each side. Both output gates follow vo1 through level-shift capacitors refreshed during p1, and half of each output NMOS follows the second common-mode loop. Miller capacitor 0.6 pF with a 3 kΩ res_high_po nulling resistor. |
+| ota_stage2 | `ip/ota_stage2.spice` | Class-AB common-source output on each side. Both output gates follow vo1 through level-shift capacitors refreshed during p1, and half of each output NMOS follows the second common-mode loop. Miller capacitor 0.8 pF with a 9.6 kΩ res_high_po nulling resistor, which puts the zero in the left half plane below the pole of the 1 pF DAC. |
 | cmfb_sc | `ip/cmfb_sc.spice` | Switched-capacitor common-mode feedback, C2 = 150 fF sensing, C1 = 75 fF refreshed against VCM and the reference, with the preset switches. |
 | ota | `ip/ota.spice`, `layout/ota.tcl` | Both stages, both common-mode loops and the level-shift and Miller capacitors. Each control node is two ports, a gate side and a sense side, which the top level joins, so the stability bench can break every loop on the OTA itself. It is the drawn core, and every bench simulates its C-only extraction. |
 | sc_network | `ip/sc_network.spice` | Cs of four 0.25 pF MIM units and Cf of one unit on each side. Bootstrapped input and bottom-plate switches, which hold their bottom plate until the boosted gate is up, so no device sees more than the supply. Top-plate reset by TGs. |
@@ -56,7 +56,7 @@ After PD is released the sequencer holds the reset phase for two full sample per
 
 ## Drawn core
 
-The OTA is drawn by one Magic script, `layout/ota.tcl`, which places the kit's device generators at fixed coordinates and wires them on hand-chosen channel tracks and metal3 trunks. The cell is 146.5 µm wide and 253.4 µm tall, mirror-symmetric about a vertical axis. From the top it holds the PMOS row (loads, cascodes, shorts, clamps, output PMOS), the stage-1 NMOS with the input quad in two rows (A B B A over B A A B, a dummy at each end), the stage-2 NMOS row, one tile for each common-mode loop with its switches and its C1 and C2 pairs, then Cbp, Cbn, Cc and the two nulling resistors. Each output runs between the bias lines vbp2 and vbn2, so both couple equally into their level-shifted gates.
+The OTA is drawn by one Magic script, `layout/ota.tcl`, which places the kit's device generators at fixed coordinates and wires them on hand-chosen channel tracks and metal3 trunks. The cell is 146.5 µm wide and 285.8 µm tall, mirror-symmetric about a vertical axis. From the top it holds the PMOS row (loads, cascodes, shorts, clamps, output PMOS), the stage-1 NMOS with the input quad in two rows (A B B A over B A A B, a dummy at each end), the stage-2 NMOS row, one tile for each common-mode loop with its switches and its C1 and C2 pairs, then Cbp, Cbn, Cc and the two nulling resistors. Each output runs between the bias lines vbp2 and vbn2, so both couple equally into their level-shifted gates.
 
 ![Drawn OTA core](doc/ota_layout.png)
 

@@ -12,11 +12,11 @@ The held output also carries the current that the DAC still draws at the end of 
 
 C_dac·dv_dac/dt = G(v_out, v_dac)·(v_out − v_dac),
 
-from the switch closing to the end of the hold, with v_out on the settling waveform and its common mode. Near mid-rail at ss_cold both devices of the switch are in weak inversion and G falls to about 1/(800 kΩ), so a DAC that starts near 0.9 V is still moving when the hold ends. Its current j is drawn from the closed-loop output of the stage in hold. The loop gain falls with frequency, so that output is inductive (R + sL) up to where the loop has no gain left and the output stage's own resistance Rs takes over,
+from the switch closing to the end of the hold, with v_out on the settling waveform and its common mode. Near mid-rail at ss_cold both devices of the switch are in weak inversion. The benches' switch still measures about 50 kΩ there, so the DAC settles within the hold and the term is small, but a weaker switch (a 1/2 µm TG measured 800 kΩ) leaves the DAC still moving when the hold ends. Its current j is drawn from the closed-loop output of the stage in hold. The loop gain falls with frequency, so that output is inductive (R + sL) up to where the loop has no gain left and the output stage's own resistance Rs takes over,
 
 Z(s) = (R + sL) ∥ Rs,
 
-and the held differential output is off by Δv_out = −Z(s)·j, with j the differential current into the DAC. For a current that decays over a few hundred nanoseconds this is close to −(R·j + L·dj/dt). The model integrates it as Δv_out = −Rs·j + w, where L·dw/dt + (R + Rs)·w = Rs²·j, and takes it at the end of the hold. The DAC then keeps its voltage into the next hold, so the error follows the signal's history. G is not a smooth function of the signal, so at ss_cold the term puts a spur on every odd harmonic. At tt and ff_hot the switch is 10 kΩ or less at 0.9 V and the DAC settles within a few tens of nanoseconds, so the term vanishes there.
+and the held differential output is off by Δv_out = −Z(s)·j, with j the differential current into the DAC. For a current that decays over a few hundred nanoseconds this is close to −(R·j + L·dj/dt). The model integrates it as Δv_out = −Rs·j + w, where L·dw/dt + (R + Rs)·w = Rs²·j, and takes it at the end of the hold. The DAC then keeps its voltage into the next hold, so the error follows the signal's history. G is not a smooth function of the signal, so with a weak switch at ss_cold the term puts a spur on every odd harmonic. With the benches' switch the DAC settles within a few hundred nanoseconds at ss_cold and within a few nanoseconds at tt and ff_hot, so the term all but vanishes.
 
 G is the switch's DC conductance, swept over the mean and the difference of its two terminals and interpolated in its logarithm. R, L and Rs are fitted to an AC run of the hold state with the switch open, from 10 kHz to 3.2 MHz, and every point must lie within 5% of the fitted Z. C_dac is the fixture's MIM capacitor, measured at the corner like the units of Cs and Cf.
 
