@@ -160,11 +160,11 @@ def noise_run(corner, folder, top_text, fixture_text, values, following):
 
 # Whole circuit
 
-def whole_run(corner, folder, levels=WHOLE_LEVELS, name="whole", minutes=5):
+def whole_run(corner, folder, levels=WHOLE_LEVELS, name="whole", minutes=5, reltol=None):
     holds = decks.hold_schedule(levels, FIRST_HOLD)
     stop = holds.falls[-1] + decks.PERIOD / 2
     report(f"whole circuit: {len(holds.falls)} holds to {stop * 1e6:g} us")
-    deck = decks.whole_deck(corner["SIGNOFF_HEADER"], corner["netlists"], FIXTURE, holds, stop, name)
+    deck = decks.whole_deck(corner["SIGNOFF_HEADER"], corner["netlists"], FIXTURE, holds, stop, name, reltol)
     spice.run(deck, name, folder, minutes=minutes)
     columns = spice.read_table(folder / f"{name}.dat", ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(ready)"])
     if columns["v(ready)"][-1] < float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2:

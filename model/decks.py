@@ -358,11 +358,15 @@ wrdata switch.dat v(mean) v(half) i(vprobe)
 """
 
 
-def whole_deck(header, netlist, fixture, holds, stop, name="whole"):
-    """The whole circuit in its fixture, power-down released before the first clock edge, written to NAME.dat."""
+def whole_deck(header, netlist, fixture, holds, stop, name="whole", reltol=None):
+    """The whole circuit in its fixture, power-down released before the first clock edge, written to NAME.dat.
+
+    RELTOL, when given, tightens the simulator's relative tolerance over the header's.
+    """
     vectors = "v(clk) v(ready) v(outp) v(outn) v(dacp) v(dacn) v(inp) v(inn)"
+    tolerance = f".option reltol={reltol:g}\n" if reltol else ""
     return f"""boundswing model, whole circuit
-{includes(header, netlist)}.include "{fixture}"
+{includes(header, netlist)}{tolerance}.include "{fixture}"
 
 vpd pd_src 0 pulse({{vdd}} 0 0.5u 2n 2n 1 1)
 {clock_source()}

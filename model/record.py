@@ -25,6 +25,11 @@ ORDERS = (2, 3, 4, 5)
 # follows it, so a shorter lead leaves a start-up on the record.
 LEADING = 12
 
+# Run the record at a tenth of the default relative tolerance
+# At the default the numerical floor of a 64-hold record lies near -107 to -113 dB, where the
+# third harmonic at ss_cold also lies, and it moved that harmonic by 5 dB.
+RELTOL = 1e-4
+
 
 def record_levels():
     sine = figures.coherent_sine(COUNT, CYCLES, AMPLITUDE)
@@ -54,7 +59,7 @@ def main():
         # Run the record on transistors
         levels = record_levels()
         bench.report(f"record: {COUNT} holds of {CYCLES} cycles after {LEADING} leading holds")
-        _, measured = bench.whole_run(corner, folder, levels, name="record", minutes=30)
+        _, measured = bench.whole_run(corner, folder, levels, name="record", minutes=60, reltol=RELTOL)
         transistors = measured[LEADING:]
 
         # Run the same levels through the model

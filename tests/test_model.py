@@ -568,3 +568,12 @@ def test_swapped_coupling_lowers_cf():
 
 def test_schematic_keeps_cf_and_cin():
     assert bench.with_wires(NETWORK, 250e-15, 140e-15) == (250e-15, 140e-15)
+
+
+def test_whole_deck_tightens_its_tolerance_only_when_asked():
+    holds = decks.hold_schedule((0.0, 0.2), bench.FIRST_HOLD)
+    plain = decks.whole_deck("header.spice", ["cells.spice"], "fixture.spice", holds, 9e-6)
+    tight = decks.whole_deck("header.spice", ["cells.spice"], "fixture.spice", holds, 9e-6, reltol=1e-4)
+    assert ".option reltol" not in plain
+    assert ".option reltol=0.0001\n" in tight
+    assert tight.index('"cells.spice"') < tight.index(".option reltol") < tight.index('"fixture.spice"')
