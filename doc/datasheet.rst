@@ -350,21 +350,24 @@ shorts each OTA stage's outputs together and returns the summing nodes to
 VCM, but at ss_cold the reset switches pass 0.9 V near threshold, so the
 outputs and the summing nodes are not quite at VCM when the top plates
 open. The model fits that residue as a fraction of the previous held output
-(the first row of the model table above). At ss_cold it is about 0.13 mV for
-each volt of the previous output, and at tt and ff_hot it is 10 and 23 µV
+(the first row of the model table above). At ss_cold it is about 0.15 mV for
+each volt of the previous output, and at tt and ff_hot it is 8 and 20 µV
 per volt. The gain error and settling rows include it, because their benches
-step the input from one full-scale sample to the other.
+step the input from one full-scale sample to the other. At ss_cold that
+residue is not quite in proportion to the previous output, and a record on
+transistors shows a third harmonic near −105 dB there, which the model does
+not carry (see What stays open).
 
-The SAR's DAC adds a memory of its own, because it keeps its last charge
-into the next hold (see Driving the SAR's capacitor DAC).
+The SAR's DAC keeps its last charge into the next hold, but the benches'
+switch lets it follow the output well within the hold at every corner, so it
+leaves no memory of its own in the held output.
 
 What stays open
 ---------------
 
 Every row of the specification is met on the extracted OTA at the three
-sign-off corners, except the input-noise stretch row at ff_hot. The items
-below stay open in ``signoff/pending``, and the runs outside CI give their
-figures.
+sign-off corners and at the crossings of its ranges. The items below stay
+open in ``signoff/pending``, and the runs outside CI give their figures.
 
 .. list-table::
    :header-rows: 1
@@ -372,29 +375,24 @@ figures.
 
    * - Item
      - What you should know
-   * - Input noise at ff_hot (stretch)
-     - The estimate misses 150 µV at ff_hot (see the model table). With the
-       specified 1 pF sampling and 0.25 pF feedback capacitors the sampled
-       kT/C alone is 126.5 µV there. Three attempts were made and none is in
-       this release. The best within the specified capacitors reached
-       166.1 µV at 24 µA more supply current.
-   * - Output common mode under mismatch at ss_cold
-     - Outside CI, one of 30 mismatch samples at ss_cold ends its hold
-       28.8 mV from 0.9 V (limit 25 mV), and the input offset there is
-       6.4 mV at 3σ (stretch 5 mV). CI judges mismatch at tt, where both
-       rows are met.
-   * - Wire loads of the drawn core
-     - The extraction puts 150 fF on each first-stage output and 155 to
-       164 fF on each output, above the architecture's wire budgets. Every
-       row that these nets move is met.
+   * - Input noise at tt and ff_hot (stretch)
+     - The estimate misses 150 µV at tt by 0.6 µV and at ff_hot by 27.6 µV
+       (see the model table). With the specified 1 pF sampling and 0.25 pF
+       feedback capacitors the sampled kT/C alone is 126.5 µV at ff_hot.
+       Three attempts were made on an earlier release and none is in this
+       one. The best within the specified capacitors reached 166.1 µV at
+       24 µA more supply current.
+   * - Input offset at ss_cold (stretch)
+     - Outside CI, 30 mismatch samples at ss_cold give 7.39 mV at 3σ (5 mV
+       stretch), because the output short passes 0.9 V near threshold there
+       and Cf carries what it leaves into the hold. At tt CI reads 4.34 mV.
+       A bootstrapped output short reached 5.27 mV in one attempt and is not
+       in this release.
    * - Model distortion at ss_cold
-     - The model's third harmonic at ss_cold is 4.0 dB above a 64-hold
-       record on transistors (−97.9 against −101.9 dB), so the model's SFDR
-       there is pessimistic by about that much.
-   * - SAR switch at ss_cold
-     - With the benches' SAR switch the DAC does not reach mid-rail within
-       the hold at ss_cold (see Driving the SAR's capacitor DAC). This is on
-       the SAR's side of the interface, and its switch is still to be
-       chosen.
+     - A 64-hold record on transistors shows a third harmonic of −105.1 dB
+       at ss_cold, which the model (−136.1 dB) does not carry, so the
+       model's SFDR there is optimistic by about 31 dB. At tt and ff_hot the
+       record bounds the harmonics below −113 dB. Both are far above the
+       66 dB row.
 
 Later work includes a chopped variant for the biopotential channel.

@@ -374,3 +374,54 @@ figures.
        quad's Cgs, and the coupling deck powers the OTA down, so the tail
        floats.
      - The tail keeps its width and the vbn line is fed twice the current.
+
+Input-offset attempt
+--------------------
+
+The bootstrapped output short of the offset attempt is not in the release.
+The runs outside CI give its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - MIM spacing errors (capm.11, capm.2b_a) on the boot capacitors
+     - The via3 onto each new top plate sat 0.7 µm above the plate.
+     - 1.9 µm above it, as in the common-mode tiles.
+   * - The device-voltage post script crashed on the new core
+     - It had no terminal list for the nulling resistors inside the
+       extracted OTA.
+     - Their terminals were added, and the short's devices are picked by
+       their net names.
+   * - 2.12 V across ``off`` and ``start`` at ff_hot
+     - The bottom plate was released 0.3 ns after the gate went low, while
+       the heavier drawn gate was still falling, so it fell to −0.14 V.
+     - d1p at L = 1 and a larger cn1 hold it for about 1 ns.
+   * - The boosted gate rose only 0.84 V over VCM at ss_cold
+     - The drawn gate carries about 45 fF and ``top`` 17 fF, which shared
+       the 100 fF boot capacitor.
+     - 250 fF, which lifts it about 1.2 V at ss_cold and 1.52 V at ff_hot.
+   * - 2.056 V, then 2.08 V, across bootstrap devices at ff_hot
+     - Neighbouring tracks coupled the switching edges into the low nodes.
+     - Tracks that switch no longer run beside the boot nodes.
+
+Model
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A cubic reset memory fitted from a 27-hold block run left the
+       two-pole settling fit at 4.5 to 4.7% rms, against its 5% tolerance
+     - With Rz at 9.6 kΩ the zero and its nearby pole add a slow tail that
+       two poles cannot follow, and the extra holds with small steps weigh
+       that tail more.
+     - Not kept. The block run keeps its six holds and the memory stays
+       linear, and the distortion at ss_cold stays listed.

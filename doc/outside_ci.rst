@@ -155,11 +155,11 @@ Whole stage
      - ff_rh
    * - settle.settle_ns
      - ≤ 400
-     - 133.0
-     - 161.2
-     - 102.4
-     - 148.1
-     - 150.0
+     - 132.3
+     - 255.7
+     - 151.5
+     - 163.8
+     - 247.5
    * - settle.swing_mv
      - 784 to 816
      - 799.94
@@ -169,55 +169,55 @@ Whole stage
      - 799.96
    * - settle.gain_error_pct
      - ≤ 0.5
-     - 0.0071
-     - 0.0057
-     - 0.0044
+     - 0.0079
+     - 0.0058
+     - 0.0042
      - 0.0035
      - 0.0048
    * - settle.vocm_error_mv
      - ≤ 25
-     - 13.3
-     - 10.8
-     - 5.6
-     - 6.7
-     - 7.0
+     - 12.4
+     - 9.9
+     - 3.9
+     - 6.1
+     - 5.5
    * - settle.idd_ua
      - ≤ 170 at tt
-     - 143.7
-     - 89.6
-     - 103.5
+     - 143.9
+     - 89.7
      - 103.7
-     - 96.8
+     - 103.8
+     - 97.0
    * - settle.dac_previous_mv
      - −808 to −792
-     - −801.00
-     - −800.91
-     - −800.99
-     - −800.67
-     - −801.02
+     - −801.25
+     - −801.76
+     - −801.94
+     - −800.79
+     - −802.23
    * - wake.wake_us
      - ≤ 10
-     - 7.12
-     - 7.16
-     - 7.10
-     - 7.13
+     - 7.14
+     - 7.26
      - 7.15
+     - 7.12
+     - 7.25
    * - wake.first_vocm_error_mv
      - ≤ 25
-     - 12.7
-     - 10.4
-     - 4.9
-     - 5.7
-     - 6.7
+     - 10.6
+     - 8.6
+     - 0.8
+     - 3.7
+     - 3.4
    * - sleep.ipd_ua
      - ≤ 2 at ff_hot
-     - 0.0011
-     - 0.0037
+     - 0.0012
+     - 0.0038
      -
      -
      -
 
-Every row is met. The supply current at ss_hot_rc_low (143.7 µA) is the
+Every row is met. The supply current at ss_hot_rc_low (143.9 µA) is the
 largest of any corner, because the beta multiplier's current rises as its
 resistor falls. An earlier run of this step, with the output short at
 16 µm, gave a gain error of 0.24% at ss_cold_rc_low, which the 112 µm short
@@ -239,17 +239,17 @@ Step ``input_cm`` runs the settle bench at ss_cold with the input common mode
      - vocm_error_mv
      - idd_ua
    * - 0.85 V
-     - 229.0
-     - 799.87
-     - 0.0163
-     - 6.0
+     - 204.6
+     - 799.86
+     - 0.0181
+     - 6.6
      - 71.8
    * - 0.95 V
-     - 230.6
-     - 799.87
-     - 0.0167
-     - 15.8
-     - 70.2
+     - 204.9
+     - 799.85
+     - 0.0191
+     - 15.6
+     - 70.4
 
 OTA stability
 -------------
@@ -269,50 +269,53 @@ loop broken at the OTA's own ports.
      - ff_rh
    * - pm_dm_deg
      - ≥ 60
-     - 62.7
-     - 65.1
-     - 63.8
-     - 66.6
-     - 74.3
+     - 71.1
+     - 79.0
+     - 84.6
+     - 97.3
+     - 88.6
    * - pm_dm_step_deg
      - ≥ 60
-     - 62.8
-     - 68.3
+     - 71.6
      - 76.3
-     - 69.6
-     - 72.9
+     - 76.3
+     - 72.7
+     - 76.3
    * - pm_cm1_deg
      - ≥ 45
-     - 80.2
-     - 90.6
-     - 89.1
-     - 67.8
-     - 90.4
+     - 82.3
+     - 91.8
+     - 90.1
+     - 72.0
+     - 91.6
    * - pm_cm2_deg
      - ≥ 45
-     - 115.4
-     - 117.2
-     - 125.6
-     - 99.3
-     - 117.4
+     - 114.5
+     - 117.1
+     - 124.4
+     - 101.1
+     - 117.7
    * - op_error_mv
      - ≤ 5
-     - 0.23
-     - 0.16
-     - 0.05
+     - 0.82
+     - 0.24
+     - 1.67
+     - 0.09
      - 0.92
-     - 0.68
 
-The differential margin is smallest at ss_hot_rc_low, 2.7° above its row.
-The 112 µm output short costs about 2.4° at tt (66.4° with the 16 µm short,
-64.0° with the wide one, both on the extraction).
+The differential margin is smallest at ss_hot_rc_low, 71.1°, 11.1° above its
+row. Every margin is taken with the SAR switch passing the whole DAC. With the
+first compensation (Cc 0.6 pF, Rz 3 kΩ) and that load it read 46.1° there
+and 48.0° at tt, which the present Cc of 0.8 pF and Rz of 9.6 kΩ mended (see
+the design failures). The 112 µm output short cost about 2.4° at tt with the
+first compensation.
 
 Offset under mismatch at ss_cold
 --------------------------------
 
 Step ``offset_ss_cold`` runs the offset bench's 30 mismatch samples at ss_cold,
-with the seeds of the CI run at tt. The tt column comes from the CI run that
-the README's results come from.
+with the seeds of the CI run at tt. The tt column comes from the ``make
+datasheet`` run that the README's results come from.
 
 .. list-table::
    :header-rows: 1
@@ -323,31 +326,69 @@ the README's results come from.
      - ss_cold
    * - offset at 3σ
      - ≤ 5 mV (stretch)
-     - 3.18 mV
-     - 6.43 mV (samples from −4.56 to 4.38 mV)
+     - 4.34 mV
+     - 7.39 mV (samples from −4.75 to 3.73 mV)
    * - gain_error_pct, worst sample
      - ≤ 0.5
      - 0.060
-     - 0.085
+     - 0.074
    * - vocm_error_mv, worst sample
      - ≤ 25
-     - 17.0
-     - 28.8 (sample 20), missed, the next worst 15.8
+     - 11.8
+     - 8.6
 
-The output common-mode row is missed in one sample, and the offset stretch
-row is missed at ss_cold. Both are listed in ``signoff/pending``. At ss_cold
-the outputs end the forced reset 80 to 120 mV above VCM in every sample,
-because the output clamps pass 0.9 V near threshold there. preset still
-leaves each sense capacitor at its final charge, and the other 29 samples
-stay within 15.8 mV in every hold, but in sample 20 the second loop takes
-several periods to converge (its holds read +41, +29, +32, +21, +27 and +15 mV in
-turn). Without mismatch the wake bench leaves 4.4 mV in the first hold after
-READY at ss_cold (wake_output_cm).
+The output common-mode row is met in every sample. Before the control-node
+preset gates were widened, one sample of 30 ended a hold 28.8 mV from 0.9 V,
+because vctl2 had come only part of the way to its reference in the bench's
+200 ns preset (see the design failures). The offset stretch row is missed at
+ss_cold and stays listed in ``signoff/pending``. At ss_cold the offset
+follows the differential output that the output short leaves at the end of
+reset (a correlation of 0.88 over the samples of an earlier run, with a slope
+of 0.29 mV of offset per mV), because the short passes 0.9 V near threshold
+there and Cf carries that output into the hold. The extraction renumbers
+its devices whenever the drawn core changes, and the mismatch draws follow
+the netlist's order, so each run of this step draws a new set of 30 samples
+(6.43 mV and 8.39 mV at 3σ on two earlier layouts).
 
 An earlier run of this step, on the drawn core with a 16 µm output short and
 16 µm output clamps, gave an offset of 39.8 mV at 3σ and a worst common-mode
 error of 44.8 mV. The short's 100 kΩ at ss_cold was the cause of the offset
 (see the design failures).
+
+Input-offset attempt
+~~~~~~~~~~~~~~~~~~~~
+
+One attempt was made at the offset stretch row at ss_cold, on a clone of the
+sources before the compensation change (Cc 0.6 pF, the hold-state decks still
+with the 1/2 µm SAR switch), measured with ``signoff sim`` one bench at a
+time. The output short became a bootstrapped NMOS (6/0.15 µm, 250 fF boot
+capacitor, its bottom plate on VCM because the outputs can be 0.8 V apart
+when it closes) driven by q1, and the TG short was removed. It was drawn in
+the core (126.7 × 254.1 µm, DRC and LVS clean).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - offset at 3σ, 30 samples at ss_cold
+     - −5.27 to 4.55 mV (σ 1.64 mV), missed by 0.27 mV
+   * - output short's leftover at the end of reset
+     - 0.12 mV σ, from 8.1 mV
+   * - output_cm_mismatch at ss_cold
+     - 13.7 mV
+   * - settle_time at ss_cold and tt
+     - 224.5 and 117.1 ns
+   * - phase_margin at tt
+     - 67.2° with the old hold-state load
+   * - sleep current at ff_hot, wake at ss_cold
+     - 0.0053 µA, 7.21 µs
+   * - the new switch's devices at ff_hot
+     - 2.044 V gate to channel, 2.020 V drain to source
+
+What is left is the OTA's own mismatch at ss_cold. The attempt is not in this
+release, because the row is still missed and the whole stage would have to be
+verified again with the present compensation and hold-state load.
 
 Device voltages in the switch network
 -------------------------------------
@@ -373,13 +414,13 @@ device into ``device_voltages.txt`` beside the run (step
      - 2.049 V
      - start and track of the hold switches, for under 1 ns at an edge
    * - gate to body
-     - 2.856 V
+     - 2.855 V
      - sw, in, hold and track of the input switches, while they are on
    * - drain to body
-     - 2.856 V
+     - 2.855 V
      - prot of the input switches, a reverse-biased junction
    * - across a MIM
-     - 2.023 V
+     - 2.022 V
      -
 
 No gate-source, gate-drain or drain-source voltage exceeds the supply by more
@@ -401,8 +442,8 @@ found, so its margin stays an open reliability question.
 Input-noise attempts
 --------------------
 
-The stretch row input_noise (150 µV) is missed at ff_hot. The model's
-estimate on the extracted OTA gives 146.2, 96.3 and 182.5 µV at tt, ss_cold
+The stretch row input_noise (150 µV) was missed at ff_hot. The model's
+estimate on the extracted OTA gave 146.2, 96.3 and 182.5 µV at tt, ss_cold
 and ff_hot (the CI run of commit 21babcf). Three attempts were
 made, each on a clone of the sources and measured with ``signoff sim`` at one
 corner at a time. None of them is in this release.
@@ -497,8 +538,15 @@ the schematic puts four times Cc and four times the stage-1 current at about
 over the 170 µA row. Less flicker needs a larger quad, which the summing-node
 load row (at most 170 fF, now 168.5 fF) does not allow. Within the specified
 capacitors the row is therefore out of reach, and it stays listed in
-``signoff/pending`` with the release's 182.5 µV at ff_hot. The best figure
-within the specified capacitors is attempt 3's 166.1 µV.
+``signoff/pending``. The best figure within the specified capacitors is
+attempt 3's 166.1 µV.
+
+The attempts were measured against the release of commit 21babcf. Since
+then the benches' SAR switch passes the whole DAC and the OTA's whole noise
+band, and Cc is 0.8 pF with Rz 9.6 kΩ. The estimate of this release is 150.6,
+106.4 and 177.6 µV at tt, ss_cold and ff_hot (hold part 105.3, 58.7 and
+124.6 µV), from the ``make datasheet`` run that the README's results come
+from, so the row is now missed at tt by 0.6 µV as well.
 
 Distortion record
 -----------------
@@ -507,9 +555,11 @@ The model's SFDR row is judged on the model, so its distortion must follow
 the transistors. ``model/record.py`` runs the whole circuit on a coherent
 sine of 64 holds (7 cycles, 1.2 Vpp differential output, twelve leading holds
 discarded) and the model on the same levels, as the bench ``record`` of
-``benches/crossings.toml``. Each record below is one ``signoff sim
-benches/crossings.toml record --corner C`` run on the extracted OTA with the
-model of this release, one corner at a time.
+``benches/crossings.toml``. The record runs at reltol = 1e-4, because at the
+default tolerance its numerical floor lies near −107 to −113 dB. Each record
+below comes from one ``signoff sim benches/crossings.toml record --corner
+tt,ss_cold,ff_hot -j 3`` run on this release's sources, with the extracted
+OTA and the 16/32 µm SAR switch.
 
 .. list-table:: 64-hold records (dB from the fundamental)
    :header-rows: 1
@@ -521,39 +571,50 @@ model of this release, one corner at a time.
      - HD3, model
      - SFDR, model
    * - tt
-     - −117.1
-     - 113.2
-     - −113.2
+     - −116.7
+     - 113.0
+     - −113.0
      - −138.0
      - 138.0
    * - ss_cold
-     - −101.9
-     - 101.9
-     - −103.2
-     - −97.9
-     - 97.9
+     - −105.1
+     - 105.1
+     - −112.6
+     - −136.1
+     - 136.1
    * - ff_hot
-     - −115.7
-     - 112.5
-     - −112.5
+     - −117.1
+     - 112.9
+     - −112.9
      - −134.5
      - 134.5
 
 The floor is the largest bin that is neither the fundamental nor harmonics 2
 to 5. At tt and ff_hot the third harmonic lies below it, so the record only
 shows that the SFDR is above 112 dB, and the model agrees with that bound.
-At ss_cold the model's third harmonic is 4.0 dB above the transistors', more
-than the 3 dB aimed at, and the record resolves that harmonic to about ±3 dB
-(it stands 1.3 dB above the floor, and a maximum step of 0.5 ns instead of
-2 ns moves single bins by up to −110 dB). This stays listed in
-``signoff/pending``. An earlier reading of −89 dB at ss_cold was not
-reproduced: this release gives −102.2 dB with the default tolerances and
-−101.5 dB with reltol = 1e-4.
+At ss_cold the record resolves a third harmonic of −105.1 dB, 7.5 dB above
+its floor, and the model misses it by 31 dB. That stays listed in
+``signoff/pending``. Both are far above the SFDR row of 66 dB.
 
-The mechanism was found by replacing one part at a time with an ideal one in
-scratch copies of the netlists, at ss_cold:
+A least-squares fit of the ss_cold record's held outputs on the present
+output v and the previous output p leaves 2.0 µV rms with
+v + 2.8·10⁻⁵·v³ + 1.18·10⁻⁴·p − 4.3·10⁻⁵·p³ and takes the third harmonic
+out entirely. The linear term in p is the reset memory that the model already
+fits (147 ppm from the block run at ss_cold). Neither cubic is in the model.
+A cubic memory term fitted from a 27-hold block run (every ordered pair of
+five levels) gave −1.65·10⁻⁵·p³ and a model third harmonic of −116.5 dB,
+still 11 dB short, and with the compensation of this release the two-pole
+settling fit over those holds left up to 4.7% rms (at tt) against its 5%
+tolerance, so
+that term is not in the model. What produces the cubic of the present output
+at ss_cold was not isolated.
 
-.. list-table:: 64-hold records at ss_cold with one part made ideal
+With the benches' earlier SAR switch (NMOS 1/0.15 µm beside PMOS 2/0.15 µm)
+and the default tolerance, the record at ss_cold read a third harmonic near
+−102 dB, and a search that made one part ideal at a time in scratch copies
+of the netlists pointed at that switch:
+
+.. list-table:: Earlier 64-hold records at ss_cold, 1/2 µm SAR switch, one part made ideal
    :header-rows: 1
 
    * - Variant
@@ -589,23 +650,18 @@ scratch copies of the netlists, at ss_cold:
      - 105.6
      - −105.6
 
-Only the SAR switch moves the spurs and the floor. The bench's switch (NMOS
-1/0.15 µm beside PMOS 2/0.15 µm) measures about 791 kΩ at 0.9 V at ss_cold,
-where both devices are in weak inversion, and 6.5 kΩ at ±0.3 V. When the
-outputs end near 0.9 V, the 1.13 pF DAC is still 40 to 116 mV from the output
-at the end of the hold and still draws current, which the stage's closed-loop
-output impedance turns into an error of the held output. A 27-hold run over
-every pair of five input levels fitted the held error as
-−4.33·10⁻⁴·v + 1.41·10⁻⁴·v³ + 9.0·10⁻⁵·p − 2.6·10⁻⁵·p³ (v the present and p
-the previous output), whose cubic terms give −134 and −113 dB, so neither
-the present input nor the previous output explains the spurs.
-
-The model now carries the DAC behind its switch. Each side's DAC follows
+That switch measured about 791 kΩ at 0.9 V at ss_cold, where both devices
+are in weak inversion, so the 1.13 pF DAC ended the hold 40 to 116 mV from
+the output and still drew current, which the stage's closed-loop output
+impedance turned into an error of the held output. The DAC itself, which the
+SAR converts, showed a third harmonic of −27 dB. The model carries the DAC
+behind its switch: each side's DAC follows
 C·dv/dt = G(v_out, v_dac)·(v_out − v_dac), with G the switch's conductance
 from a DC sweep of the fixture's switch at the corner, and the DAC's current
 meets the closed-loop output impedance (R + sL) ∥ Rs, fitted to an AC run of
-the hold state with the switch open (4.0 Ω, 114 µH and 3.74 kΩ at ss_cold,
-within 0.7% up to 3.2 MHz). A current injected into the whole circuit moved
-the held output by −8.40 µV against −8.4 µV predicted. At tt (10 kΩ at
-0.9 V) and ff_hot (2 kΩ) the DAC settles within the hold and the term
-vanishes.
+the hold state with the switch open. With the weak switch that term put the
+model's third harmonic at ss_cold at −97.9 dB against −101.9 dB on
+transistors. The benches now use a 16/32 µm switch, which measures about
+50 kΩ at 0.9 V at ss_cold, so the DAC follows the output and the term all
+but vanishes. The variants above were run at the default tolerance, whose
+floor is of the same size as the harmonics that the last rows show.

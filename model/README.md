@@ -90,17 +90,17 @@ signoff sim benches/crossings.toml record --corner ss_cold
 | floor_db | largest bin that is neither the fundamental nor harmonics 2 to 5 |
 | model_hd3_db, model_sfdr_db | the same through the model |
 
-A harmonic is resolved only where it stands well above floor_db. A record takes 13 to 18 minutes on one core and writes the inputs and both held outputs to `record.txt`.
+A harmonic is resolved only where it stands well above floor_db. The record runs at reltol = 1e-4, because at the default tolerance its numerical floor lies near −107 to −113 dB. A record takes 20 to 25 minutes on one core and writes the inputs and both held outputs to `record.txt`.
 
-The records as run:
+The records of this release (one `signoff sim benches/crossings.toml record --corner tt,ss_cold,ff_hot -j 3` run, extracted OTA, 16/32 µm SAR switch):
 
 | Corner | hd3_db | sfdr_db | floor_db | model_hd3_db | model_sfdr_db |
 |---|---|---|---|---|---|
-| ss_cold | −101.9 | 101.9 | −103.2 | −97.9 | 97.9 |
-| tt | −117.1 | 113.2 | −113.2 | −138.0 | 138.0 |
-| ff_hot | −115.7 | 112.5 | −112.5 | −134.5 | 134.5 |
+| tt | −116.7 | 113.0 | −113.0 | −138.0 | 138.0 |
+| ss_cold | −105.1 | 105.1 | −112.6 | −136.1 | 136.1 |
+| ff_hot | −117.1 | 112.9 | −112.9 | −134.5 | 134.5 |
 
-At ss_cold the spurs come from the DAC term, and the model's third harmonic is 4.0 dB above the transistors'. That is more than the 3 dB that the record was meant to show. The record itself resolves the third harmonic there to about ±3 dB: a maximum step of 0.5 ns in place of 2 ns moves single bins by up to −110 dB of the fundamental, and with an ideal SAR switch the transistors still show a third harmonic near −108 dB that the model does not have. The third harmonic of the difference between the transistors and the model (3.1 µV) has the size and phase of that one (2.4 µV). At tt and ff_hot the DAC settles within the hold, the third harmonic lies below the floor, and the record only shows that the SFDR is above 112 dB.
+At tt and ff_hot the third harmonic lies below the floor, and the record only shows that the SFDR is above 112 dB, which the model agrees with. At ss_cold the record resolves a third harmonic of −105.1 dB that the model does not carry. A fit of the record puts it on a cubic of the present output and a cubic of the previous one (see Runs outside CI, Distortion record), and neither is in the model yet. With the benches' earlier 1/2 µm SAR switch the DAC term put the model's third harmonic at ss_cold at −97.9 dB against −101.9 dB on transistors, at the default tolerance.
 
 ## Tests
 
