@@ -93,6 +93,18 @@ Phase generator and sampling network
      - The channel charge of the protection device threw a floating node
        above VDD at turn-on.
      - A small device ties that node to VDD while the switch is on.
+   * - A third harmonic of −105 dB at ss_cold in a 64-hold record, and
+       147 ppm of the previous output in each held sample
+     - The top-plate reset was a 16/16 µm TG, which passes 0.9 V near
+       threshold at ss_cold (50 kΩ) and follows the voltage across it. The
+       top plates, kicked by the input step and by the output short at the
+       start of reset, were not quite back at VCM when p1e opened. Holds of
+       ±0.6, ±0.4 and ±0.2 V between zero holds gave a cubic of 2.9·10⁻⁵ V/V³ of
+       the present output, 6.7·10⁻⁶ with an ideal switch in a scratch copy.
+     - The top-plate reset is the bootstrapped switch of the input and p2
+       paths, boosted from VCM: 0.54 kΩ at ss_cold, a cubic of 2.4·10⁻⁶
+       and a memory under 3 ppm in the same holds, and a gain error of
+       0.0024% at ss_cold instead of 0.018%.
 
 Whole circuit
 -------------
