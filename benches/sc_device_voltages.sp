@@ -32,10 +32,6 @@ save vdd inp inn vcm outp outn
 + xdut.xnetwork.xhp.n1 xdut.xnetwork.xhp.late
 + xdut.xnetwork.xhn.g xdut.xnetwork.xhn.top xdut.xnetwork.xhn.bot xdut.xnetwork.xhn.mid xdut.xnetwork.xhn.x
 + xdut.xnetwork.xhn.n1 xdut.xnetwork.xhn.late
-+ xdut.xnetwork.xtp.g xdut.xnetwork.xtp.top xdut.xnetwork.xtp.bot xdut.xnetwork.xtp.mid xdut.xnetwork.xtp.x
-+ xdut.xnetwork.xtp.n1 xdut.xnetwork.xtp.late
-+ xdut.xnetwork.xtn.g xdut.xnetwork.xtn.top xdut.xnetwork.xtn.bot xdut.xnetwork.xtn.mid xdut.xnetwork.xtn.x
-+ xdut.xnetwork.xtn.n1 xdut.xnetwork.xtn.late
 
 echo "running four full-scale holds at input common modes 0.95 and 0.85 V"
 tran 0.5n 17.1u 0 1n

@@ -8,8 +8,7 @@ von on 0 pulse(0 {vdd} 1u 1n 1n 998n 2u)
 vonb on_b 0 pulse({vdd} 0 1u 1n 1n 998n 2u)
 
 * pass 0.75 to 1.05 V with 10 mV across
-* xin is the input switch, and xhd the p2 switch and xtp the top-plate switch, each with VCM on
-* its a side.
+* xin is the input switch, xhd the p2 switch with VCM on its a side, xtp the top-plate gate.
 vain_0v75 ain_0v75 0 0.75
 vbin_0v75 bin_0v75 0 0.76
 xin_0v75 vdd 0 ain_0v75 bin_0v75 on on_b sc_network_bootsw wsw=2
@@ -18,7 +17,7 @@ vbhd_0v75 bhd_0v75 0 0.74
 xhd_0v75 vdd 0 ahd_0v75 bhd_0v75 on on_b sc_network_bootsw wsw=2
 vatp_0v75 atp_0v75 0 0.76
 vbtp_0v75 btp_0v75 0 0.75
-xtp_0v75 vdd 0 atp_0v75 btp_0v75 on on_b sc_network_bootsw wsw=2
+xtp_0v75 vdd 0 atp_0v75 btp_0v75 on on_b sc_network_tg
 
 vain_0v85 ain_0v85 0 0.85
 vbin_0v85 bin_0v85 0 0.86
@@ -28,7 +27,7 @@ vbhd_0v85 bhd_0v85 0 0.84
 xhd_0v85 vdd 0 ahd_0v85 bhd_0v85 on on_b sc_network_bootsw wsw=2
 vatp_0v85 atp_0v85 0 0.86
 vbtp_0v85 btp_0v85 0 0.85
-xtp_0v85 vdd 0 atp_0v85 btp_0v85 on on_b sc_network_bootsw wsw=2
+xtp_0v85 vdd 0 atp_0v85 btp_0v85 on on_b sc_network_tg
 
 vain_0v95 ain_0v95 0 0.95
 vbin_0v95 bin_0v95 0 0.96
@@ -38,7 +37,7 @@ vbhd_0v95 bhd_0v95 0 0.94
 xhd_0v95 vdd 0 ahd_0v95 bhd_0v95 on on_b sc_network_bootsw wsw=2
 vatp_0v95 atp_0v95 0 0.96
 vbtp_0v95 btp_0v95 0 0.95
-xtp_0v95 vdd 0 atp_0v95 btp_0v95 on on_b sc_network_bootsw wsw=2
+xtp_0v95 vdd 0 atp_0v95 btp_0v95 on on_b sc_network_tg
 
 vain_1v05 ain_1v05 0 1.05
 vbin_1v05 bin_1v05 0 1.06
@@ -48,7 +47,7 @@ vbhd_1v05 bhd_1v05 0 1.04
 xhd_1v05 vdd 0 ahd_1v05 bhd_1v05 on on_b sc_network_bootsw wsw=2
 vatp_1v05 atp_1v05 0 1.06
 vbtp_1v05 btp_1v05 0 1.05
-xtp_1v05 vdd 0 atp_1v05 btp_1v05 on on_b sc_network_bootsw wsw=2
+xtp_1v05 vdd 0 atp_1v05 btp_1v05 on on_b sc_network_tg
 
 .control
 set num_threads=1
@@ -106,7 +105,7 @@ let vg_peak = 0
 let vg_settled = 0
 let vds_peak = 0
 let vds_settled = 0
-foreach sw xin_0v75 xhd_0v75 xtp_0v75 xin_1v05 xhd_1v05 xtp_1v05
+foreach sw xin_0v75 xhd_0v75 xin_1v05 xhd_1v05
   set node_g = "{$sw}.g"
   set node_top = "{$sw}.top"
   set node_bot = "{$sw}.bot"

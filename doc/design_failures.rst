@@ -101,10 +101,13 @@ Phase generator and sampling network
        start of reset, were not quite back at VCM when p1e opened. Holds of
        ±0.6, ±0.4 and ±0.2 V between zero holds gave a cubic of 2.9·10⁻⁵ V/V³ of
        the present output, 6.7·10⁻⁶ with an ideal switch in a scratch copy.
-     - The top-plate reset is the bootstrapped switch of the input and p2
-       paths, boosted from VCM: 0.54 kΩ at ss_cold, a cubic of 2.4·10⁻⁶
-       and a memory under 3 ppm in the same holds, and a gain error of
-       0.0024% at ss_cold instead of 0.018%.
+     - The top-plate TGs are 48/48 µm: a cubic of 3.3·10⁻⁶ and a memory of
+       about 5 ppm in the same holds. The bootstrapped switch of the input
+       path, boosted from VCM, did as well in those holds (2.4·10⁻⁶), but
+       p1e stays high through the forced reset, so its boost never
+       recharged after a wake. The offset bench's mismatch samples then read
+       gain errors up to 108% and the model's block run at ss_cold failed
+       its settling fit.
 
 Whole circuit
 -------------

@@ -257,3 +257,11 @@ every corner). The other findings follow.
      - None in the IP, because the rows judge OUTP and OUTN. The datasheet
        tells you to cancel the switch's charge on the SAR's side.
      - dac_previous (1%) at every corner.
+
+After that reading the top-plate reset TGs were widened from 16/16 to
+48/48 µm, because at ss_cold they pass 0.9 V near threshold (about 50 kΩ at
+0.95 V) and left 147 ppm of the previous output and a cubic of the present
+one on the top plates, a third harmonic of −105 dB. That keeps the first
+finding's fix (TGs sized for their RC at ss_cold) and was not read by a
+reviewer with no part in it. It is covered by the switches bench, the settle
+and gain rows at every corner and the distortion records outside CI.

@@ -55,6 +55,16 @@ xtrack x g bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42
 xoff x on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.12 ad=0.12 ps=1.42 pd=1.42
 .ends
 
+* reset a top plate
+* At ss_cold both devices pass 0.9 V near threshold. At W = 16 (50 kohm at 0.95 V) the top plates
+* kept about 100 ppm of the previous output and a cubic of the present input when p1e opened, a
+* third harmonic of -105 dB. W = 48 leaves a few ppm. A bootstrapped gate here would never recharge
+* through the forced reset, when p1e stays high.
+.subckt sc_network_tg vdd vss a b on on_b
+xn a on b vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xp a on_b b vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 as=13.92 ad=13.92 ps=96.58 pd=96.58
+.ends
+
 .subckt sc_network VDD VSS INP INN VCM vgp vgn OUTP OUTN q1 q1_b p1e p1e_b p2 p2_b
 
 * sample on four units a side
@@ -80,11 +90,9 @@ xinn VDD VSS INN bpn q1 q1_b sc_network_bootsw wsw=2
 xhp VDD VSS VCM bpp p2 p2_b sc_network_bootsw wsw=2
 xhn VDD VSS VCM bpn p2 p2_b sc_network_bootsw wsw=2
 
-* reset the top plates in p1e, bootstrapped from the VCM side
-* A 16/16 um TG passed 0.9 V near threshold at ss_cold (50 kohm), and the top plates kept about
-* 100 ppm of the previous output and a cubic of the present input, a third harmonic near -105 dB.
-xtp VDD VSS VCM vgp p1e p1e_b sc_network_bootsw wsw=2
-xtn VDD VSS VCM vgn p1e p1e_b sc_network_bootsw wsw=2
+* reset the top plates in p1e
+xtp VDD VSS vgp VCM p1e p1e_b sc_network_tg
+xtn VDD VSS vgn VCM p1e p1e_b sc_network_tg
 
 * estimate the wire loads, with the bottom-plate parasitic of the MIM stacks
 cw_bpp bpp VSS 30f

@@ -50,7 +50,7 @@ After PD is released the sequencer holds the reset phase for two full sample per
 | ota_stage2 | `ip/ota_stage2.spice` | Class-AB common-source output on each side. Both output gates follow vo1 through level-shift capacitors refreshed during p1, and half of each output NMOS follows the second common-mode loop. Miller capacitor 0.8 pF with a 9.6 kΩ res_high_po nulling resistor, which puts the zero in the left half plane below the pole of the 1 pF DAC. |
 | cmfb_sc | `ip/cmfb_sc.spice` | Switched-capacitor common-mode feedback, C2 = 150 fF sensing, C1 = 75 fF refreshed against VCM and the reference, with the preset switches. |
 | ota | `ip/ota.spice`, `layout/ota.tcl` | Both stages, both common-mode loops and the level-shift and Miller capacitors. Each control node is two ports, a gate side and a sense side, which the top level joins, so the stability bench can break every loop on the OTA itself. It is the drawn core, and every bench simulates its C-only extraction. |
-| sc_network | `ip/sc_network.spice` | Cs of four 0.25 pF MIM units and Cf of one unit on each side. Bootstrapped input and bottom-plate switches, which hold their bottom plate until the boosted gate is up, so no device sees more than the supply. Top-plate reset by the same bootstrapped switch, boosted from the VCM side. |
+| sc_network | `ip/sc_network.spice` | Cs of four 0.25 pF MIM units and Cf of one unit on each side. Bootstrapped input and bottom-plate switches, which hold their bottom plate until the boosted gate is up, so no device sees more than the supply. Top-plate reset by 48/48 µm TGs, wide enough that the top plates keep only a few ppm of the last sample at ss_cold. |
 | phase_gen | `ip/phase_gen.spice` | Pin buffers and a non-overlapping generator for p1, p1e, p2 and the CLK-following q1 and q2, with force and preset handling. |
 | sequencer | `rtl/sequencer.sv` | Counts rising CLK edges after PD release and drives force, preset and READY. Synthesised to sky130_fd_sc_hd and simulated from the kit's cell netlists. |
 
