@@ -347,16 +347,13 @@ Memory of the previous sample
 
 Each held output keeps a small part of the one before it. The reset phase
 shorts each OTA stage's outputs together and returns the summing nodes to
-VCM, but at ss_cold the reset switches pass 0.9 V near threshold, so the
-outputs and the summing nodes are not quite at VCM when the top plates
-open. The model fits that residue as a fraction of the previous held output
-(the first row of the model table above). At ss_cold it is about 0.15 mV for
-each volt of the previous output, and at tt and ff_hot it is 8 and 20 µV
-per volt. The gain error and settling rows include it, because their benches
-step the input from one full-scale sample to the other. At ss_cold that
-residue is not quite in proportion to the previous output, and a record on
-transistors shows a third harmonic near −105 dB there, which the model does
-not carry (see What stays open).
+VCM, but the outputs and the summing nodes are not quite at VCM when the top
+plates open. The model fits that residue as a fraction of the previous held
+output (the first row of the model table above): 12, 3.5 and 42 ppm at tt,
+ss_cold and ff_hot. The top-plate reset TGs are 48/48 µm because at 16/16 µm
+they passed 0.9 V near threshold at ss_cold and left about 150 ppm there.
+The gain error and settling rows include the residue, because their benches
+step the input from one full-scale sample to the other.
 
 The SAR's DAC keeps its last charge into the next hold, but the benches'
 switch lets it follow the output well within the hold at every corner, so it
@@ -376,23 +373,23 @@ open in ``signoff/pending``, and the runs outside CI give their figures.
    * - Item
      - What you should know
    * - Input noise at tt and ff_hot (stretch)
-     - The estimate misses 150 µV at tt by 0.6 µV and at ff_hot by 27.6 µV
+     - The estimate misses 150 µV at tt by 1.5 µV and at ff_hot by 28.6 µV
        (see the model table). With the specified 1 pF sampling and 0.25 pF
        feedback capacitors the sampled kT/C alone is 126.5 µV at ff_hot.
        Three attempts were made on an earlier release and none is in this
        one. The best within the specified capacitors reached 166.1 µV at
        24 µA more supply current.
    * - Input offset at ss_cold (stretch)
-     - Outside CI, 30 mismatch samples at ss_cold give 7.39 mV at 3σ (5 mV
+     - Outside CI, 30 mismatch samples at ss_cold give 7.40 mV at 3σ (5 mV
        stretch), because the output short passes 0.9 V near threshold there
-       and Cf carries what it leaves into the hold. At tt CI reads 4.34 mV.
+       and Cf carries what it leaves into the hold. At tt CI reads 4.45 mV.
        A bootstrapped output short reached 5.27 mV in one attempt and is not
        in this release.
-   * - Model distortion at ss_cold
-     - A 64-hold record on transistors shows a third harmonic of −105.1 dB
-       at ss_cold, which the model (−136.1 dB) does not carry, so the
-       model's SFDR there is optimistic by about 31 dB. At tt and ff_hot the
-       record bounds the harmonics below −113 dB. Both are far above the
-       66 dB row.
+
+The model's distortion is checked outside CI against 64-hold records on
+transistors at each corner. No harmonic stands 10 dB above the records'
+numerical floor, so they show an SFDR above about 111 dB, and the model
+(134.6 to 138.2 dB) agrees with that bound. Below that floor the model's
+spectrum has not been checked.
 
 Later work includes a chopped variant for the biopotential channel.

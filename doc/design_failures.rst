@@ -439,4 +439,5 @@ Model
        two poles cannot follow, and the extra holds with small steps weigh
        that tail more.
      - Not kept. The block run keeps its six holds and the memory stays
-       linear, and the distortion at ss_cold stays listed.
+       linear. The distortion at ss_cold was then traced to the top-plate
+       TGs, which are now 48/48 µm (see the sampling network).

@@ -102,24 +102,24 @@ Block benches
      - 0.45
    * - switches.r_top_max_kohm
      - no row
-     - 1.87
-     - 0.73
+     - 0.62
      - 0.24
-     - 49.7
-     - 0.20
+     - 0.08
+     - 17.2
+     - 0.07
    * - switches.boot_vds_peak_v
      - ≤ 2.05
-     - 1.667
-     - 1.665
-     - 2.021
-     - 1.677
-     - 2.026
+     - 1.650
+     - 1.663
+     - 2.027
+     - 1.655
+     - 2.031
    * - switches.boot_vg_peak_v
      - ≤ 2.05
-     - 1.650
-     - 1.640
-     - 1.998
-     - 1.680
+     - 1.649
+     - 1.638
+     - 1.999
+     - 1.657
      - 1.996
    * - phases.clk_fall_to_p2_ns
      - ≤ 15
@@ -155,60 +155,60 @@ Whole stage
      - ff_rh
    * - settle.settle_ns
      - ≤ 400
-     - 132.3
-     - 255.7
-     - 151.5
-     - 163.8
-     - 247.5
+     - 136.5
+     - 260.9
+     - 155.1
+     - 163.9
+     - 252.4
    * - settle.swing_mv
      - 784 to 816
+     - 799.93
      - 799.94
      - 799.95
      - 799.97
-     - 799.97
-     - 799.96
+     - 799.95
    * - settle.gain_error_pct
      - ≤ 0.5
-     - 0.0079
-     - 0.0058
-     - 0.0042
-     - 0.0035
-     - 0.0048
+     - 0.0091
+     - 0.0078
+     - 0.0064
+     - 0.0043
+     - 0.0067
    * - settle.vocm_error_mv
      - ≤ 25
-     - 12.4
-     - 9.9
-     - 3.9
-     - 6.1
-     - 5.5
+     - 14.5
+     - 10.7
+     - 8.6
+     - 8.9
+     - 7.8
    * - settle.idd_ua
      - ≤ 170 at tt
-     - 143.9
+     - 143.8
      - 89.7
-     - 103.7
-     - 103.8
-     - 97.0
+     - 103.1
+     - 103.6
+     - 96.9
    * - settle.dac_previous_mv
      - −808 to −792
-     - −801.25
-     - −801.76
-     - −801.94
-     - −800.79
-     - −802.23
+     - −801.23
+     - −801.74
+     - −801.97
+     - −800.77
+     - −802.25
    * - wake.wake_us
      - ≤ 10
      - 7.14
      - 7.26
-     - 7.15
-     - 7.12
+     - 7.16
+     - 7.13
      - 7.25
    * - wake.first_vocm_error_mv
      - ≤ 25
-     - 10.6
-     - 8.6
-     - 0.8
-     - 3.7
-     - 3.4
+     - 12.7
+     - 9.4
+     - 5.6
+     - 6.4
+     - 5.8
    * - sleep.ipd_ua
      - ≤ 2 at ff_hot
      - 0.0012
@@ -217,7 +217,7 @@ Whole stage
      -
      -
 
-Every row is met. The supply current at ss_hot_rc_low (143.9 µA) is the
+Every row is met. The supply current at ss_hot_rc_low (143.8 µA) is the
 largest of any corner, because the beta multiplier's current rises as its
 resistor falls. An earlier run of this step, with the output short at
 16 µm, gave a gain error of 0.24% at ss_cold_rc_low, which the 112 µm short
@@ -239,16 +239,16 @@ Step ``input_cm`` runs the settle bench at ss_cold with the input common mode
      - vocm_error_mv
      - idd_ua
    * - 0.85 V
-     - 204.6
-     - 799.86
-     - 0.0181
-     - 6.6
+     - 209.5
+     - 799.99
+     - 0.0013
+     - 5.2
      - 71.8
    * - 0.95 V
-     - 204.9
-     - 799.85
-     - 0.0191
-     - 15.6
+     - 210.2
+     - 799.97
+     - 0.0033
+     - 17.7
      - 70.4
 
 OTA stability
@@ -269,41 +269,41 @@ loop broken at the OTA's own ports.
      - ff_rh
    * - pm_dm_deg
      - ≥ 60
-     - 71.1
-     - 79.0
-     - 84.6
-     - 97.3
+     - 72.3
+     - 80.3
+     - 85.8
+     - 96.8
      - 88.6
    * - pm_dm_step_deg
      - ≥ 60
-     - 71.6
+     - 73.0
      - 76.3
      - 76.3
-     - 72.7
+     - 72.6
      - 76.3
    * - pm_cm1_deg
      - ≥ 45
-     - 82.3
+     - 82.6
      - 91.8
-     - 90.1
-     - 72.0
-     - 91.6
+     - 89.8
+     - 72.8
+     - 91.5
    * - pm_cm2_deg
      - ≥ 45
-     - 114.5
+     - 114.1
+     - 116.8
+     - 122.6
+     - 101.0
      - 117.1
-     - 124.4
-     - 101.1
-     - 117.7
    * - op_error_mv
      - ≤ 5
-     - 0.82
-     - 0.24
-     - 1.67
-     - 0.09
-     - 0.92
+     - 0.57
+     - 0.23
+     - 0.13
+     - 0.73
+     - 1.66
 
-The differential margin is smallest at ss_hot_rc_low, 71.1°, 11.1° above its
+The differential margin is smallest at ss_hot_rc_low, 72.3°, 12.3° above its
 row. Every margin is taken with the SAR switch passing the whole DAC. With the
 first compensation (Cc 0.6 pF, Rz 3 kΩ) and that load it read 46.1° there
 and 48.0° at tt, which the present Cc of 0.8 pF and Rz of 9.6 kΩ mended (see
@@ -326,16 +326,16 @@ datasheet`` run that the README's results come from.
      - ss_cold
    * - offset at 3σ
      - ≤ 5 mV (stretch)
-     - 4.34 mV
-     - 7.39 mV (samples from −4.75 to 3.73 mV)
+     - 4.45 mV
+     - 7.40 mV (samples from −4.80 to 3.78 mV)
    * - gain_error_pct, worst sample
      - ≤ 0.5
      - 0.060
-     - 0.074
+     - 0.073
    * - vocm_error_mv, worst sample
      - ≤ 25
-     - 11.8
-     - 8.6
+     - 14.5
+     - 10.4
 
 The output common-mode row is met in every sample. Before the control-node
 preset gates were widened, one sample of 30 ended a hold 28.8 mV from 0.9 V,
@@ -414,10 +414,10 @@ device into ``device_voltages.txt`` beside the run (step
      - 2.049 V
      - start and track of the hold switches, for under 1 ns at an edge
    * - gate to body
-     - 2.855 V
+     - 2.853 V
      - sw, in, hold and track of the input switches, while they are on
    * - drain to body
-     - 2.855 V
+     - 2.853 V
      - prot of the input switches, a reverse-biased junction
    * - across a MIM
      - 2.022 V
@@ -543,10 +543,11 @@ attempt 3's 166.1 µV.
 
 The attempts were measured against the release of commit 21babcf. Since
 then the benches' SAR switch passes the whole DAC and the OTA's whole noise
-band, and Cc is 0.8 pF with Rz 9.6 kΩ. The estimate of this release is 150.6,
-106.4 and 177.6 µV at tt, ss_cold and ff_hot (hold part 105.3, 58.7 and
-124.6 µV), from the ``make datasheet`` run that the README's results come
-from, so the row is now missed at tt by 0.6 µV as well.
+band, Cc is 0.8 pF with Rz 9.6 kΩ, and the top-plate reset TGs are 48/48 µm.
+The estimate of this release is 151.5, 107.1 and 178.6 µV at tt, ss_cold and
+ff_hot (hold part 106.6, 60.1 and 126.1 µV), from the ``make datasheet`` run
+that the README's results come from, so the row is now missed at tt by
+1.5 µV as well.
 
 Distortion record
 -----------------
@@ -571,43 +572,70 @@ OTA and the 16/32 µm SAR switch.
      - HD3, model
      - SFDR, model
    * - tt
-     - −116.7
-     - 113.0
-     - −113.0
-     - −138.0
-     - 138.0
+     - −116.8
+     - 112.7
+     - −112.7
+     - −138.2
+     - 138.2
    * - ss_cold
-     - −105.1
-     - 105.1
-     - −112.6
-     - −136.1
-     - 136.1
+     - −111.1
+     - 111.1
+     - −113.2
+     - −136.3
+     - 136.3
    * - ff_hot
-     - −117.1
+     - −117.3
      - 112.9
      - −112.9
-     - −134.5
-     - 134.5
+     - −134.6
+     - 134.6
 
 The floor is the largest bin that is neither the fundamental nor harmonics 2
-to 5. At tt and ff_hot the third harmonic lies below it, so the record only
-shows that the SFDR is above 112 dB, and the model agrees with that bound.
-At ss_cold the record resolves a third harmonic of −105.1 dB, 7.5 dB above
-its floor, and the model misses it by 31 dB. That stays listed in
-``signoff/pending``. Both are far above the SFDR row of 66 dB.
+to 5. In a simulated record it is numerical, and it adds to every bin, so a
+harmonic counts as resolved only where it stands at least 10 dB above the
+floor, which keeps the floor's share within +2.4 and −3.3 dB. No harmonic is
+resolved at any corner: at tt and ff_hot the third harmonic lies below the
+floor, and at ss_cold it stands 2.1 dB above it. The records therefore show
+that the SFDR is above about 111 dB at every corner, and the model agrees
+with that bound. Both are far above the SFDR row of 66 dB.
 
-A least-squares fit of the ss_cold record's held outputs on the present
-output v and the previous output p leaves 2.0 µV rms with
-v + 2.8·10⁻⁵·v³ + 1.18·10⁻⁴·p − 4.3·10⁻⁵·p³ and takes the third harmonic
-out entirely. The linear term in p is the reset memory that the model already
-fits (147 ppm from the block run at ss_cold). Neither cubic is in the model.
-A cubic memory term fitted from a 27-hold block run (every ordered pair of
-five levels) gave −1.65·10⁻⁵·p³ and a model third harmonic of −116.5 dB,
-still 11 dB short, and with the compensation of this release the two-pole
-settling fit over those holds left up to 4.7% rms (at tt) against its 5%
-tolerance, so
-that term is not in the model. What produces the cubic of the present output
-at ss_cold was not isolated.
+With the first top-plate reset TGs (16/16 µm) the same record at ss_cold
+gave a third harmonic of −105.1 dB, 7.5 dB above a floor of −112.6 dB, where
+the model gave −136.1 dB. A least-squares fit of those held outputs on the
+present output v and the previous output p left 2.0 µV rms with
+v + 2.8·10⁻⁵·v³ + 1.18·10⁻⁴·p − 4.3·10⁻⁵·p³. A run of holds at ±0.6, ±0.4 and
+±0.2 V between zero holds at ss_cold and reltol = 1e-4, on scratch copies of
+the netlists, found the cause:
+
+.. list-table:: Holds between zero holds at ss_cold (output volts)
+   :header-rows: 1
+
+   * - Top-plate reset
+     - Cubic of the present output
+     - Left in the zero holds that follow
+   * - 16/16 µm TG (first design)
+     - 2.9·10⁻⁵ V/V³
+     - 25 to 63 µV
+   * - ideal switch
+     - 6.7·10⁻⁶ V/V³
+     - 2 to 3 µV
+   * - bootstrapped NMOS from the VCM side
+     - 2.4·10⁻⁶ V/V³
+     - 13 to 17 µV, mostly an offset of 15 µV
+   * - 48/48 µm TG (this release)
+     - 3.3·10⁻⁶ V/V³
+     - 1 to 5 µV
+
+The 16/16 µm TG passes 0.9 V near threshold at ss_cold, so the top plates,
+kicked by the input step and by the output short at the start of reset,
+were not quite back at VCM when p1e opened, and what was left followed the
+voltage across the TG. The bootstrapped switch never recharged its boost
+through the forced reset, when p1e stays high, so the release has 48/48 µm
+TGs. Their cubic of 3.3·10⁻⁶ would put a third harmonic near −130 dB. A
+cubic memory term fitted from a 27-hold block run (every ordered pair of
+five levels) was tried in the model on the first design and reached
+−116.5 dB, and the two-pole settling fit over those holds left up to 4.7%
+rms (at tt) against its 5% tolerance, so that term is not in the model.
 
 With the benches' earlier SAR switch (NMOS 1/0.15 µm beside PMOS 2/0.15 µm)
 and the default tolerance, the record at ss_cold read a third harmonic near

@@ -68,37 +68,37 @@ Every figure below comes from the sign-off run that `make datasheet` made on thi
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Swing for ±0.2 V in (function, function_typical) | 784 to 816 mV | 799.97 | 799.85 | 799.95 | extracted OTA |
-| Settling to 0.1% after a 1.6 Vpp step (settle_time) | ≤ 400 ns | 186.1 | 203.9 | 141.8 | extracted OTA |
-| Closed-loop gain error (gain_error) | ≤ 0.5 % | 0.0037 | 0.018 | 0.0068 | extracted OTA |
-| Output common-mode error (output_cm) | ≤ 25 mV | 6.8 | 4.3 | 7.8 | extracted OTA |
-| Active supply current (active_current) | ≤ 170 µA | 100.7 | | | extracted OTA |
+| Swing for ±0.2 V in (function, function_typical) | 784 to 816 mV | 799.97 | 799.98 | 799.92 | extracted OTA |
+| Settling to 0.1% after a 1.6 Vpp step (settle_time) | ≤ 400 ns | 190.6 | 209.1 | 145.7 | extracted OTA |
+| Closed-loop gain error (gain_error) | ≤ 0.5 % | 0.0043 | 0.0031 | 0.0098 | extracted OTA |
+| Output common-mode error (output_cm) | ≤ 25 mV | 9.3 | 6.0 | 11.6 | extracted OTA |
+| Active supply current (active_current) | ≤ 170 µA | 100.6 | | | extracted OTA |
 | Power-down current (sleep_current) | ≤ 2 µA | | | 0.0053 | extracted OTA |
 | Wake from PD release (wake_time) | ≤ 10 µs | 7.19 | 7.22 | 7.15 | extracted OTA |
-| First hold after READY, common mode (wake_output_cm) | ≤ 25 mV | 4.7 | 2.6 | 5.0 | extracted OTA |
-| SFDR at 1.2 Vpp (sfdr) | ≥ 66 dB | 138.0 | 136.1 | 134.5 | model, extracted OTA |
-| Model against transistors (model_agreement) | ≤ 1.5 mV | 0.015 | 0.077 | 0.044 | model and extracted OTA |
+| First hold after READY, common mode (wake_output_cm) | ≤ 25 mV | 7.3 | 4.3 | 8.8 | extracted OTA |
+| SFDR at 1.2 Vpp (sfdr) | ≥ 66 dB | 138.2 | 136.3 | 134.6 | model, extracted OTA |
+| Model against transistors (model_agreement) | ≤ 1.5 mV | 0.043 | 0.019 | 0.100 | model and extracted OTA |
 | Gain error, 30 mismatch samples (gain_error_mismatch) | ≤ 0.5 % | 0.060 worst | | | extracted OTA |
-| Output common mode, 30 mismatch samples (output_cm_mismatch) | ≤ 25 mV | 11.8 worst | | | extracted OTA |
-| OTA open-loop gain at the hold operating point (ota_gain) | ≥ 74 dB | 106.7 | 105.5 | 103.8 | extracted OTA |
-| Same, with the outputs near ±0.77 V (ota_gain_swing) | ≥ 74 dB | 106.4 | 105.1 | 103.5 | extracted OTA |
-| Differential phase margin (phase_margin) | ≥ 60° | 74.4 | 103.9 | 86.3 | extracted OTA |
-| Same, from a 1 mV step in hold (phase_margin_step) | ≥ 60° | 76.3 | 72.5 | 76.3 | extracted OTA |
-| First-stage common-mode margin (phase_margin_cm1) | ≥ 45° | 90.6 | 78.1 | 89.6 | extracted OTA |
-| Second-stage common-mode margin (phase_margin_cm2) | ≥ 45° | 120.8 | 104.3 | 120.0 | extracted OTA |
-| Stability deck operating point against its transient | ≤ 5 mV | 0.48 | 0.54 | 1.55 | extracted OTA |
+| Output common mode, 30 mismatch samples (output_cm_mismatch) | ≤ 25 mV | 14.5 worst | | | extracted OTA |
+| OTA open-loop gain at the hold operating point (ota_gain) | ≥ 74 dB | 106.8 | 105.7 | 104.1 | extracted OTA |
+| Same, with the outputs near ±0.77 V (ota_gain_swing) | ≥ 74 dB | 106.5 | 105.4 | 103.8 | extracted OTA |
+| Differential phase margin (phase_margin) | ≥ 60° | 75.8 | 103.0 | 86.3 | extracted OTA |
+| Same, from a 1 mV step in hold (phase_margin_step) | ≥ 60° | 76.3 | 72.4 | 76.3 | extracted OTA |
+| First-stage common-mode margin (phase_margin_cm1) | ≥ 45° | 90.4 | 78.7 | 89.5 | extracted OTA |
+| Second-stage common-mode margin (phase_margin_cm2) | ≥ 45° | 119.9 | 104.3 | 119.1 | extracted OTA |
+| Stability deck operating point against its transient | ≤ 5 mV | 0.52 | 0.09 | 0.43 | extracted OTA |
 | Net coupling from the outputs to vgp and vgn (coupling_vgp, coupling_vgn) | ≤ 0.1 fF | 0.024 | 0.024 | 0.024 | extracted OTA alone |
 | Capacitance of vgp and vgn (summing_node_load) | ≤ 170 fF | 166.1 | 168.5 | 164.7 | extracted OTA alone |
 | Reference current after a slow ramp (startup_ramp) | ≥ 1 µA | 4.95 | 3.43 | 6.97 | schematic |
 | Reference start-up from PD release (startup_time, startup_time_plan) | ≤ 5 µs, ≤ 2 µs | 0.57 | 1.36 | 0.37 | schematic |
 | Bottom-plate and input switch resistance, 0.75 to 1.05 V | ≤ 5 kΩ | 0.49, 0.50 | 0.54, 0.55 | 0.46, 0.46 | schematic |
-| Largest drain-source and gate voltage in the bootstrap (bootstrap_vds, bootstrap_gate) | ≤ 2.05 V | 1.85, 1.82 | 1.68, 1.68 | 2.01, 2.00 | schematic |
+| Largest drain-source and gate voltage in the bootstrap (bootstrap_vds, bootstrap_gate) | ≤ 2.05 V | 1.85, 1.82 | 1.66, 1.66 | 2.02, 2.00 | schematic |
 | CLK fall to p2 (hold_delay) | ≤ 15 ns | 7.1 | 9.9 | 5.6 | schematic |
-| DAC holds the previous sample (dac_previous) | −808 to −792 mV | −801.6 | −800.7 | −802.1 | extracted OTA |
+| DAC holds the previous sample (dac_previous) | −808 to −792 mV | −801.6 | −800.8 | −802.1 | extracted OTA |
 | Sequencer bench failures and unknown outputs | 0 | 0, 0 | | | RTL and gate netlist in Icarus |
 | Flow violations, setup and hold slack with 5% derate | 0, ≥ 0 ns | 0, 799.2, 0.234 | | | stock flow, slow and fast Liberty |
-| Input-referred noise (stretch) | ≤ 150 µV | 150.6, missed | 106.4 | 177.6, missed | model estimate, extracted OTA |
-| Input offset at 3σ, 30 samples (stretch) | ≤ 5 mV | 4.34 | | | extracted OTA |
+| Input-referred noise (stretch) | ≤ 150 µV | 151.5, missed | 107.1 | 178.6, missed | model estimate, extracted OTA |
+| Input offset at 3σ, 30 samples (stretch) | ≤ 5 mV | 4.45 | | | extracted OTA |
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `doc/outside_ci.rst` records its figures.
 

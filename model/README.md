@@ -92,15 +92,15 @@ signoff sim benches/crossings.toml record --corner ss_cold
 
 A harmonic is resolved only where it stands well above floor_db. The record runs at reltol = 1e-4, because at the default tolerance its numerical floor lies near −107 to −113 dB. A record takes 20 to 25 minutes on one core and writes the inputs and both held outputs to `record.txt`.
 
-The records of this release (one `signoff sim benches/crossings.toml record --corner tt,ss_cold,ff_hot -j 3` run, extracted OTA, 16/32 µm SAR switch):
+The records of this release (one `signoff sim benches/crossings.toml record --corner tt,ss_cold,ff_hot -j 3` run, extracted OTA, 16/32 µm SAR switch, 48/48 µm top-plate reset TGs):
 
 | Corner | hd3_db | sfdr_db | floor_db | model_hd3_db | model_sfdr_db |
 |---|---|---|---|---|---|
-| tt | −116.7 | 113.0 | −113.0 | −138.0 | 138.0 |
-| ss_cold | −105.1 | 105.1 | −112.6 | −136.1 | 136.1 |
-| ff_hot | −117.1 | 112.9 | −112.9 | −134.5 | 134.5 |
+| tt | −116.8 | 112.7 | −112.7 | −138.2 | 138.2 |
+| ss_cold | −111.1 | 111.1 | −113.2 | −136.3 | 136.3 |
+| ff_hot | −117.3 | 112.9 | −112.9 | −134.6 | 134.6 |
 
-At tt and ff_hot the third harmonic lies below the floor, and the record only shows that the SFDR is above 112 dB, which the model agrees with. At ss_cold the record resolves a third harmonic of −105.1 dB that the model does not carry. A fit of the record puts it on a cubic of the present output and a cubic of the previous one (see Runs outside CI, Distortion record), and neither is in the model yet. With the benches' earlier 1/2 µm SAR switch the DAC term put the model's third harmonic at ss_cold at −97.9 dB against −101.9 dB on transistors, at the default tolerance.
+The floor is numerical and adds to every bin, so a harmonic counts as resolved only 10 dB or more above it. None is resolved here: the records show an SFDR above about 111 dB at every corner, and the model agrees with that bound. With the first 16/16 µm top-plate TGs the record at ss_cold showed a third harmonic of −105.1 dB, 7.5 dB above its floor, that the model did not carry. With the benches' first 1/2 µm SAR switch, at the default tolerance, the DAC term put the model's third harmonic there at −97.9 dB against −101.9 dB on transistors. The runs outside CI (Distortion record) give both searches.
 
 ## Tests
 
