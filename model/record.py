@@ -21,8 +21,7 @@ AMPLITUDE = 0.15
 ORDERS = (2, 3, 4, 5)
 
 # The last twelve levels of the record lead it and are not counted. The output common mode is still
-# settling for about ten holds after the wake, and the SAR switch's conductance near mid-rail
-# follows it, so a shorter lead leaves a start-up on the record.
+# settling for about ten holds after the wake, so a shorter lead leaves a start-up on the record.
 LEADING = 12
 
 # Run the record at a tenth of the default relative tolerance
