@@ -32,32 +32,43 @@ build/sequencer/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.ys scr
 
 sequencer: build/sequencer/sequencer.spice
 
-netlists: sequencer layout
+netlists: sequencer layout pex
 
-# Drawn OTA core
+# Drawn cells: the OTA core and the sampling network
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+DRAWN := ota sc_network
 
-build/layout/ota.gds: layout/ota.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ota.tcl > build/layout/ota.log 2>&1 \
-		|| { tail -20 build/layout/ota.log; exit 1; }
-	@test -s $@ || { echo "layout: magic wrote no $@"; tail -20 build/layout/ota.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/$*.log 2>&1 \
+		|| { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "layout: magic wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 
-layout: build/layout/ota.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
-# LVS match of the drawn core (Magic and netgen through signoff)
+# DRC and LVS match of each drawn cell (Magic, netgen and KLayout through signoff)
 lvs: layout
-	signoff run signoff/ota.toml --only drc,lvs
+	@for cell in $(DRAWN); do \
+		echo "lvs: $$cell"; \
+		signoff run signoff/$$cell.toml --only drc,lvs || exit 1; \
+	done
 
-# C-only extraction of the drawn core into build/extracted/ota.spice
-pex: layout
-	signoff extract signoff/ota.toml ota
+# C-only extraction of each drawn cell into build/extracted/
+# The model reads the drawn cells other than its own from here, because signoff gives a command
+# bench only the cell that it names.
+build/extracted/%.spice: build/layout/%.gds $(wildcard ip/*.spice) signoff/%.toml
+	signoff extract signoff/$*.toml $*
+	@test -s $@ || { echo "pex: signoff wrote no $@"; exit 1; }
 
-# Picture of the drawn core for the documents
+pex: $(DRAWN:%=build/extracted/%.spice)
+
+# Pictures of the drawn cells for the documents
 picture: layout
-	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/ota.gds -rd png=doc/ota_layout.png \
-		-rd lyp=$(KLAYOUT_LAYERS)
+	@for cell in $(DRAWN); do \
+		klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$cell.gds \
+			-rd png=doc/$${cell}_layout.png -rd lyp=$(KLAYOUT_LAYERS) || exit 1; \
+	done
 
 # Main job at the typical corner
 typ: netlists $(PYTHON)
@@ -107,18 +118,20 @@ crossings: netlists $(PYTHON)
 	if [ -n "$$failed" ]; then echo "crossings: missed or failed in$$failed"; exit 1; fi; \
 	echo "crossings: every step met its rows"
 
-# Datasheet tables and typical curves, from one sign-off run of the rows of both configurations
+# Datasheet tables and typical curves, from one sign-off run of the rows of every configuration
 # The table names that run by its date and the commit of its sources.
 DATASHEET_RUN = the sign-off rows of make datasheet on $(shell date -u +%Y-%m-%d), sources of commit \
 	$(shell git describe --always --dirty)
 
 datasheet: netlists picture $(PYTHON)
 	signoff run signoff/ota.toml --only spec
+	signoff run signoff/sc_network.toml --only spec
 	signoff run $(CONFIG) --only spec
 	$(PYTHON) scripts/datasheet_table.py --run "$(DATASHEET_RUN)" \
-		--config $(CONFIG) --config signoff/ota.toml \
+		--config $(CONFIG) --config signoff/ota.toml --config signoff/sc_network.toml \
 		--values build/signoff/boundswing/spec/values.csv --values build/signoff/ota/spec/values.csv \
-		--run-folder build/signoff/boundswing doc/characteristics.rst
+		--values build/signoff/sc_network/spec/values.csv \
+		--run-folder build/signoff/boundswing --network-folder build/signoff/sc_network doc/characteristics.rst
 	$(PYTHON) scripts/datasheet_curves.py build/signoff/boundswing doc
 
 # Logic bench in Icarus
@@ -136,5 +149,6 @@ pending:
 # Everything that CI runs
 check: netlists test logic
 	signoff run signoff/ota.toml
+	signoff run signoff/sc_network.toml
 	signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory pending

@@ -21,10 +21,12 @@ rinn inn_src INN 1k
 
 * Phases, bias lines and sampling network around the OTA
 * Cf closes on fbp and fbn, which each deck joins to OUTP and OUTN through its own sources.
-xphase VDD 0 CLK PD force preset clk_buf pd_buf pd_b p1 p1_b p1e p1e_b p2 p2_b q1 q1_b q2 q2_b
-+ pre pre_b phase_gen
+* Every group samples, as at gain 4.
+xphase VDD 0 CLK PD force preset VDD VDD clk_buf pd_buf pd_b p1 p1_b p1e p1e_b p2 p2_b q1 q1_b
++ q2 q2_b pre pre_b q1b q1b_b q1c q1c_b tieb tieb_b tiec tiec_b phase_gen
 xbias VDD 0 pd_buf pd_b vbn vcasn vcasp vbp vbp2 vbn2 vcmfb1_ref vcmfb2_ref bias_ref
-xnetwork VDD 0 INP INN VCM vgp vgn fbp fbn q1 q1_b p1e p1e_b p2 p2_b sc_network
+xnetwork VDD 0 INP INN VCM vgp vgn fbp fbn q1 q1_b q1b q1b_b q1c q1c_b tieb tieb_b tiec tiec_b
++ p1e p1e_b p2 p2_b sc_network
 
 * Next stage, SAR switch closed and its DAC
 vdac_on dac_gate 0 {vdd}

@@ -260,6 +260,52 @@ def stability_figures(path, step_path=None):
     return figures
 
 
+def gain_code(waves, vdd, index):
+    """Gain that the GAIN pins select at one sample: 00 four, 01 two, 10 and 11 one."""
+    high = waves["v(gain1)"][index] > vdd / 2
+    low = waves["v(gain0)"][index] > vdd / 2
+    return 1.0 if high else (2.0 if low else 4.0)
+
+
+def gain_change_figures(waves, vdd, window_end=12e-9):
+    """Gain error of the last hold at the old gain and the first at the new one."""
+    time = waves["time"]
+    phases = holds_after_ready(waves, vdd, 3)
+    vdiff = waves["v(outp)"] - waves["v(outn)"]
+    vin = waves["v(inp)"] - waves["v(inn)"]
+    codes = np.array([gain_code(waves, vdd, index) for index in range(len(time))])
+    changed = np.nonzero(codes != codes[0])[0]
+    if len(changed) == 0:
+        raise MeasureError("GAIN never changes")
+    change = time[changed[0]]
+    old, new = codes[0], codes[changed[0]]
+
+    # Apply the new gain from the first rising edge after the change
+    edges = crossings(time, waves["v(clk)"], vdd / 2, rising=True)
+    later = edges[edges > change]
+    if len(later) == 0:
+        raise MeasureError("no rising CLK edge after the GAIN change")
+    applied = later[0]
+    before = [pair for pair in phases if pair[0] < applied]
+    after = [pair for pair in phases if pair[0] > applied]
+    if not before or not after:
+        raise MeasureError("no hold on one side of the GAIN change")
+
+    # Compare each held output with its gain times the sampled input
+    errors = []
+    for (fall, rise), gain in ((before[-1], old), (after[0], new)):
+        sampled = value_at(time, vin, fall)
+        if abs(sampled) < 0.05:
+            raise MeasureError(f"hold at {fall * 1e6:.2f} us sampled only {sampled:.4f} V")
+        held = value_at(time, vdiff, rise - window_end)
+        errors.append(abs(held / (gain * sampled) - 1) * 100)
+    return {
+        "old_gain_error_pct": errors[0],
+        "new_gain_error_pct": errors[1],
+        "gain_change_error_pct": max(errors),
+    }
+
+
 def sleep_figures(waves, vdd, settle_after=20e-6):
     """Mean supply current over the last part of the power-down interval."""
     time = waves["time"]
@@ -298,12 +344,24 @@ def wake_figures(waves, vdd, vcm=0.9, window_end=12e-9, tolerance=1e-3):
     raise MeasureError("no hold reaches the steady-state output")
 
 
+def full_scale(text):
+    """Gain and full-scale differential input of the settle and offset benches at a selected gain."""
+    try:
+        gain = float(text)
+    except ValueError:
+        raise MeasureError(f"gain {text!r} is not a number") from None
+    if gain not in (1.0, 2.0, 4.0):
+        raise MeasureError(f"gain {text!r} is not 1, 2 or 4")
+    return {"gain": gain, "step": 0.8 / gain}
+
+
 def worst_of(results):
     """Largest value of each figure over several runs, where larger is always worse."""
     return {key: max(figures[key] for figures in results) for key in results[0]}
 
 
-BENCHES = {"settle": settle_figures, "offset": offset_figures, "sleep": sleep_figures, "wake": wake_figures}
+BENCHES = {"settle": settle_figures, "offset": offset_figures, "sleep": sleep_figures, "wake": wake_figures,
+           "gain_change": gain_change_figures}
 
 NEEDED = {
     "settle": ["v(clk)", "v(ready)", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(dacp)",
@@ -311,6 +369,8 @@ NEEDED = {
     "offset": ["v(clk)", "v(ready)", "v(outp)", "v(outn)", "v(inp)", "v(inn)"],
     "sleep": ["v(pd)", "i(vdd)"],
     "wake": ["v(clk)", "v(pd)", "v(ready)", "v(outp)", "v(outn)"],
+    "gain_change": ["v(clk)", "v(ready)", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(gain1)",
+                    "v(gain0)"],
 }
 
 
@@ -334,10 +394,13 @@ def main(argv):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     results = []
     try:
+        options = {}
+        if bench in ("settle", "offset"):
+            options = full_scale(os.environ.get("SIGNOFF_GAIN", "4"))
         for name in files:
             waves = read_waveforms(folder / name, NEEDED[bench])
             print(f"measure: {bench} from {name}", file=sys.stderr)
-            results.append(BENCHES[bench](waves, vdd))
+            results.append(BENCHES[bench](waves, vdd, **options))
     except MeasureError as error:
         print(f"measure: {bench}: {error}", file=sys.stderr)
         return 1

@@ -12,9 +12,10 @@ vclk clk_src 0 pwl(0 0 3.8u 0 3.802u {vdd} 3.9u {vdd} 3.902u 0 4u 0 4.002u {vdd}
 + 4.1u {vdd} 4.102u 0 4.2u 0 4.202u {vdd} 5.2u {vdd} 5.202u 0 6.2u 0 6.202u {vdd}
 + 7.2u {vdd} 7.202u 0 8.2u 0 8.202u {vdd} 9.2u {vdd} 9.202u 0 10.2u 0 10.202u {vdd})
 
-* Sample -0.2 V, +0.2 V and zero
-vin_p inp_src 0 pwl(0 0.8 5.7u 0.8 5.702u 1.0 7.7u 1.0 7.702u 0.9)
-vin_n inn_src 0 pwl(0 1.0 5.7u 1.0 5.702u 0.8 7.7u 0.8 7.702u 0.9)
+* Sample negative and positive full scale of the selected gain, then zero
+.param side=0.4/gain
+vin_p inp_src 0 pwl(0 {0.9 - side} 5.7u {0.9 - side} 5.702u {0.9 + side} 7.7u {0.9 + side} 7.702u 0.9)
+vin_n inn_src 0 pwl(0 {0.9 + side} 5.7u {0.9 + side} 5.702u {0.9 - side} 7.7u {0.9 - side} 7.702u 0.9)
 
 * SAR switch window after each normal falling edge
 vdac_on dac_on 0 pulse(0 {vdd} 5.22u 2n 2n 0.968u 2u)

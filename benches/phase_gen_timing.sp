@@ -18,7 +18,9 @@ rforce force_in force 1k
 vpreset preset_in 0 pwl(0 0 5.0015u 0 5.0017u {vdd} 7.0015u {vdd} 7.0017u 0)
 rpreset preset_in preset 1k
 
-xdut vdd 0 clk pd_pin force preset clk_buf pd_buf pd_b p1 p1_b p1e p1e_b p2 p2_b q1 q1_b q2 q2_b pre pre_b phase_gen
+* every group enabled, as at gain 4
+xdut vdd 0 clk pd_pin force preset vdd vdd clk_buf pd_buf pd_b p1 p1_b p1e p1e_b p2 p2_b q1 q1_b
++ q2 q2_b pre pre_b q1b q1b_b q1c q1c_b tieb tieb_b tiec tiec_b phase_gen
 
 * switch gate loads estimated from the block plans
 cl_clk_buf clk_buf 0 20f
@@ -36,10 +38,14 @@ cl_q2 q2 0 40f
 cl_q2_b q2_b 0 60f
 cl_pre pre 0 40f
 cl_pre_b pre_b 0 40f
+cl_q1b q1b 0 10f
+cl_q1b_b q1b_b 0 10f
+cl_q1c q1c 0 10f
+cl_q1c_b q1c_b 0 10f
 
 .control
 set num_threads=1
-save vdd clk p1 p1e p2 q1 q2 p1_b p2_b q1_b q2_b pd_buf pd_b pre clk_buf i(vvdd)
+save vdd clk p1 p1e p2 q1 q2 p1_b p2_b q1_b q2_b pd_buf pd_b pre clk_buf q1c i(vvdd)
 tran 10p 15u 0 1n
 let vh = 0.5*v(vdd)[0]
 
@@ -67,12 +73,14 @@ let t_clk_f = 0
 let t_p1e_f = 0
 let t_p1_f = 0
 let t_q1_f = 0
+let t_q1c_f = 0
 let t_p2_r = 0
 let t_q2_r = 0
 meas tran t_clk_f when v(clk)=$&vh fall=1 td=11.9u
 meas tran t_p1e_f when v(p1e)=$&vh fall=1 td=11.9u
 meas tran t_p1_f when v(p1)=$&vh fall=1 td=11.9u
 meas tran t_q1_f when v(q1)=$&vh fall=1 td=11.9u
+meas tran t_q1c_f when v(q1c)=$&vh fall=1 td=11.9u
 meas tran t_p2_r when v(p2)=$&vh rise=1 td=11.9u
 meas tran t_q2_r when v(q2)=$&vh rise=1 td=11.9u
 
@@ -124,6 +132,8 @@ let d = (t_p2_r - t_p1_f)*1e9
 echo "nonoverlap_p1_p2_ns = $&d"
 let d = (t_p2_r - t_q1_f)*1e9
 echo "nonoverlap_q1_p2_ns = $&d"
+let d = (t_p2_r - t_q1c_f)*1e9
+echo "nonoverlap_q1c_p2_ns = $&d"
 let d = (t_q2_r - t_q1_f)*1e9
 echo "nonoverlap_q1_q2_ns = $&d"
 let d = (t_p1_r - t_p2_f)*1e9

@@ -7,11 +7,13 @@ boundswing settle bench
 vpd pd_src 0 pulse({vdd} 0 0.5u 2n 2n 1 1)
 vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n 0.998u 2u)
 
-* Input of -0.2 V then +0.2 V, changed in mid-hold
-vin_p inp_src 0 pwl(0 {input_cm - 0.1} 6.5u {input_cm - 0.1} 6.502u {input_cm + 0.1}
-+ 8.5u {input_cm + 0.1} 8.502u {input_cm - 0.1} 10.5u {input_cm - 0.1} 10.502u {input_cm + 0.1})
-vin_n inn_src 0 pwl(0 {input_cm + 0.1} 6.5u {input_cm + 0.1} 6.502u {input_cm - 0.1}
-+ 8.5u {input_cm - 0.1} 8.502u {input_cm + 0.1} 10.5u {input_cm + 0.1} 10.502u {input_cm - 0.1})
+* Full-scale input of the selected gain, negative then positive, changed in mid-hold
+* At gain 4 that is -0.2 V then +0.2 V, at gain 1 -0.8 V then +0.8 V.
+.param side=0.4/gain
+vin_p inp_src 0 pwl(0 {input_cm - side} 6.5u {input_cm - side} 6.502u {input_cm + side}
++ 8.5u {input_cm + side} 8.502u {input_cm - side} 10.5u {input_cm - side} 10.502u {input_cm + side})
+vin_n inn_src 0 pwl(0 {input_cm + side} 6.5u {input_cm + side} 6.502u {input_cm - side}
++ 8.5u {input_cm - side} 8.502u {input_cm + side} 10.5u {input_cm + side} 10.502u {input_cm - side})
 
 * SAR switch window after each falling edge
 vdac_on dac_on 0 pulse(0 {vdd} 2.02u 2n 2n 0.968u 2u)

@@ -4,7 +4,8 @@ boundswing datasheet
 boundswing is the front end of a SAR converter for wearable ECG and PPG
 channels on SKY130. It is a fully differential switched-capacitor stage with
 a gain of four, which samples your differential input at 500 kHz and drives
-the SAR's capacitor DAC with four times that input. It runs from one 1.62 to
+the SAR's capacitor DAC with four times that input. The GAIN pins lower the
+gain to 2 or 1 for larger signals, such as PPG at high perfusion. It runs from one 1.62 to
 1.98 V supply from −40 to 85 °C, settles to 0.1% within 400 ns of the start
 of each hold, and draws less than 2 µA while PD is asserted between bursts.
 
@@ -16,14 +17,22 @@ outputs settle to OUTP − OUTN = 4 (INP − INN). Common-mode feedback around
 each OTA stage is switched-capacitor, so it draws no static current. The
 sampling is bottom-plate, with bootstrapped input and bottom-plate switches.
 
+Cs is three groups of 62.5 fF MIM units on each side: group a (4 units)
+samples at every gain, b (4 units) at gains 2 and 4 and c (8 units) at gain
+4 only, beside a Cf of 4 units. A group that the gain leaves out keeps its
+bottom plate at VCM in both phases, so it carries no signal and still loads
+the summing node. The feedback factor, the settling and the output swing are
+then the same at every gain, and only the full-scale input changes.
+
 .. code-block:: text
 
              INP,INN        VCM            CLK     PD
                 |            |              |       |
            +----v------------v----+   +-----v-------v-----+   +-----------+
-           | sc_network           |<--| phase_gen         |<->| sequencer |--> READY
-           | Cs 4x0.25p, Cf 0.25p |   | pin buffers,      |   | (RTL on   |
-           | bootstrapped switches|   | non-overlap p1/p2 |   | kit cells)|
+           | sc_network (drawn)   |<--| phase_gen         |<->| sequencer |--> READY
+           | Cs a+b+c 16x62.5f,   |   | pin buffers,      |   | (RTL on   |<-- GAIN1,
+           | Cf 4x62.5f, groups   |   | non-overlap p1/p2,|   | kit cells)|    GAIN0
+           | bootstrapped switches|   | q1 gated by group |   |           |
            +----+------------^----+   +---------+---------+   +-----------+
         vgp,vgn |            | OUTP,OUTN        | phases, preset, pd
            +----v------------+--------------------------------------+
@@ -37,9 +46,10 @@ sampling is bottom-plate, with bootstrapped input and bottom-plate switches.
            | start-up, replicas, PD)    |
            +----------------------------+
 
-The OTA is the drawn core (``layout/ota.tcl``). The other blocks are
-hand-written SPICE subcircuits under ``ip/``, and the sequencer is
-SystemVerilog synthesised to the kit's standard cells.
+The OTA (``layout/ota.tcl``) and the sampling network
+(``layout/sc_network.tcl``) are drawn. The other blocks are hand-written SPICE
+subcircuits under ``ip/``, and the sequencer is SystemVerilog synthesised to
+the kit's standard cells.
 
 Pins
 ----
@@ -56,7 +66,8 @@ Pins
      - one supply for the analog blocks and the logic
    * - INP, INN
      - input
-     - differential input, ±0.2 V differential full scale around VCM
+     - differential input around VCM, full scale ±0.2, ±0.4 or ±0.8 V
+       differential at gain 4, 2 or 1
    * - VCM
      - input
      - 0.9 V common-mode reference, which only charges capacitors
@@ -66,6 +77,9 @@ Pins
    * - PD
      - input
      - power-down, active high
+   * - GAIN1, GAIN0
+     - input
+     - gain select GAIN[1:0]: 00 gain 4, 01 gain 2, 10 and 11 gain 1
    * - READY
      - output
      - high once the forced reset after PD release has ended
@@ -99,8 +113,11 @@ Operating conditions
      - VCM ± 50 mV
      - settling and gain checked at 0.85 and 0.95 V at ss_cold
    * - Differential input
-     - ±0.2 V
-     - full scale, ±0.8 V differential output
+     - ±0.2, ±0.4 or ±0.8 V
+     - full scale at gain 4, 2 or 1, always ±0.8 V differential output
+   * - Single input at gain 1
+     - 0.45 to 1.35 V
+     - the range over which the switch rows are judged
    * - Input source
      - 1 kΩ per side
      - as the benches drive it, into 1 pF per side during sampling
@@ -148,8 +165,8 @@ Electrical characteristics
 
 Every figure below comes from the one sign-off run named at the top of the
 tables, which ``make datasheet`` makes with ``signoff run --only spec`` on
-``signoff/boundswing.toml`` and ``signoff/ota.toml``, and which CI repeats on
-every landing. The column Netlist says what each figure was simulated on:
+``signoff/boundswing.toml``, ``signoff/ota.toml`` and
+``signoff/sc_network.toml``, and which CI repeats on every landing. The column Netlist says what each figure was simulated on:
 
 .. list-table::
    :header-rows: 1
@@ -158,15 +175,14 @@ every landing. The column Netlist says what each figure was simulated on:
    * - Netlist
      - Meaning
    * - extracted
-     - the OTA is the C-only extraction of its drawn core, and bias_ref,
-       sc_network, phase_gen and the sequencer are schematics with estimated
-       wire loads
+     - the OTA and the sampling network are the C-only extractions of their
+       layouts, and bias_ref, phase_gen and the sequencer are schematics with
+       estimated wire loads
    * - schematic
-     - a bench of blocks that are still schematics (bias_ref, sc_network,
-       phase_gen)
+     - a bench of blocks that are still schematics (bias_ref, phase_gen)
    * - model
      - the stage model, with parameters fitted at the same corner to block
-       runs on the extracted OTA
+       runs on the extracted OTA and sampling network
    * - estimate
      - the model's noise estimate, kT/C and ``.noise`` of the hold state
        added in power, because ngspice has no periodic noise analysis
@@ -175,7 +191,9 @@ every landing. The column Netlist says what each figure was simulated on:
        flow with the kit's slow and fast Liberty
 
 Limits come from the specification, or from the project's own rows where no
-limit of the specification applies. Mismatch rows give the worst of 30
+limit of the specification applies. Every table but the gain select's is
+taken at gain 4, the specified stage. The rows at gains 2 and 1 are the
+project's own, with the limits of the specification's rows at gain 4. Mismatch rows give the worst of 30
 samples at tt, and the input offset gives its 3σ spread. A row with one
 figure is judged at one corner only (the active current at tt, the
 power-down current at ff_hot).
@@ -225,6 +243,50 @@ sign-off run are in the last tables of the electrical characteristics.
    from PD release to READY, and the SAR's sampling windows after READY are
    shaded from 20 ns after each CLK fall to 10 ns before the next rise.
 
+Gain select
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 22 22 28
+
+   * - Gain
+     - GAIN1 GAIN0
+     - Sampling groups
+     - Full-scale input
+     - Sampled capacitance a side
+   * - 4
+     - 00
+     - a, b, c
+     - ±0.2 V
+     - 1 pF
+   * - 2
+     - 01
+     - a, b
+     - ±0.4 V
+     - 0.5 pF
+   * - 1
+     - 10 or 11
+     - a
+     - ±0.8 V
+     - 0.25 pF
+
+The sequencer registers GAIN at each rising CLK edge, a few ns before the
+sample phase starts, and phase_gen gates the input switches of groups b and
+c with the registered enables. A change of GAIN therefore applies from the
+sample phase that starts at the next rising edge, and the hold in progress
+keeps the gain it sampled with. Keep GAIN static for a few ns around the
+rising edge, like any flip-flop input. PD selects gain 4, and the first
+rising edge after release takes the pins, so the first valid hold after
+READY already has your gain. A GAIN change needs no forced reset and does not
+lower READY. The gain_change row changes GAIN from 4 to 1 100 ns before a
+falling edge and checks the hold at 4 and the next one at 1.
+
+The noise referred to the input grows as the gain falls, because the sampled
+charge shrinks with the groups while the summing node keeps its capacitance.
+The model table gives the estimate at each gain. Each halving of the gain
+doubles it.
+
 Typical curves
 --------------
 
@@ -267,6 +329,12 @@ The OTA in every curve is the C-only extraction of its drawn core.
 .. figure:: ota_layout.png
 
    The drawn OTA core, 146.5 µm by 285.8 µm, from ``make picture``.
+
+.. figure:: sc_network_layout.png
+
+   The drawn sampling network, 128.2 µm by 240.4 µm, from ``make picture``:
+   the 40 MIM units of groups a, b, c and Cf in four columns inside a ring of
+   dummy units, with the switches below and the top-plate reset gates above.
 
 Application notes
 -----------------

@@ -441,3 +441,92 @@ Model
      - Not kept. The block run keeps its six holds and the memory stays
        linear. The distortion at ss_cold was then traced to the top-plate
        TGs, which are now 48/48 µm (see the sampling network).
+   * - The model compared at gain 4 in a run meant for gain 1
+     - signoff's header sets the swept gain first, and the fixture's own
+       ``.param gain=4`` came later in the model's decks. ngspice keeps the
+       last value of a parameter. Found with a small deck before any bench
+       run.
+     - The model bench writes the gain into its own copy of the fixture, and
+       a test fails when the fixture has no gain parameter or two.
+   * - The model's ties named the old p2 switches
+     - The block run tied the boosted gates ``xhp.g`` and ``xhn.g``, which
+       the grouped network no longer has, and the group enables had no driver
+       once the sequencer was left out. Found by reading the new netlist.
+     - The ties cover the six p2 gates, sources drive the enables, and the
+       bench's check before its first run covers both.
+
+Gain select
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - 2.21 V from a boosted gate to the bottom plate at ff_hot, 2.18 V at
+       tt, on the schematic
+     - At gain 1 the input reaches 0.45 V from VCM. When a switch closes,
+       its gate rises by 0.88 VDD above the input before the bottom plate,
+       still at VCM, has followed it. The schematic carries no wiring on the
+       boosted nodes.
+     - The bootstrap capacitor was cut to 53 fF on the schematic's figures
+       (1.84 V peak, 2.81 kΩ at ss_cold). See the next failure.
+   * - On the drawn cell the input switch measured 193 kΩ at 1.35 V at
+       ss_cold
+     - The drawn switch adds about 26 fF of wiring to g and top. With 53 fF
+       the boost fell to 0.34 VDD, far below what the schematic showed.
+     - The bootstrap capacitor is 150 fF again. On the drawn cell it boosts by
+       about 0.77 VDD: 3.1 kΩ at most at ss_cold and a 1.79 V peak from gate
+       to channel at ff_hot, found by resizing the capacitor in a copy of the
+       extraction before the layout was changed.
+   * - The switch bench read negative resistances
+     - The top-plate TGs were closed with 20 mV across them. Their 0.1 mA
+       lifted VCM through its 100 Ω above the input, so the current through
+       group a ran backwards.
+     - The top plates stay open during the reading, and each resistance is
+       the voltage across the switch over the current in its own direction.
+   * - Gain 1 read 0.92% low at ss_cold (swing 792.65 mV), gain 4 was
+       right
+     - At the start of p1 the output short kicks the top plates in
+       proportion to the last output, and through them the bottom plates of
+       the deselected groups. Their ties were TGs of 1/0.15 and 2/0.15 µm,
+       which pass 0.9 V near threshold at ss_cold, so the plates had not
+       returned to VCM when p1e opened, and p2 then moved that charge onto Cf.
+     - Ties of 8/8 µm for each 0.25 pF (about 25 ns on the group at
+       ss_cold). Gain 1 then reads 0.0032% at ss_cold.
+
+Drawn sampling network
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - LVS found 12 nets where the switch has 13 (late shorted to x)
+     - PMOS strips and NMOS gate risers of a bootstrapped switch shared one
+       channel track at the same x.
+     - The PMOS row is moved by half an NMOS pitch (1.04 µm).
+   * - LVS shorted the two ends of a top-plate reset gate
+     - The kit's generator alternates the gate contacts of short
+       multi-finger devices between top and bottom.
+     - Each 48 µm device is six single-finger 8 µm units, which LVS merges.
+   * - 52 via2 enclosure errors in KLayout and 208 in Magic
+     - The 0.3 µm metal2 lines and 0.4 µm metal3 buses were too thin for a
+       via2 with its enclosure. Padded vias then came too close on metal3.
+     - Padded vias on wider pitches, staggered where lines run side by side.
+   * - Each Cf unit carried 25 to 35 aF less edge capacitance than a Cs unit
+     - The metal4 strap crossed only one edge of the units at the ends of a
+       column.
+     - The strap crosses both edges of every unit, so every unit carries the
+       same share and the ratios hold.
+   * - The whole stage held +0.58 mV of differential output that the model
+       did not have (0.15 mV at the input)
+     - vgp ran a longer bus than vgn, so it carried 5.6 fF more in all and
+       coupled 0.12 fF more to p1e, whose edge then put unequal charge on the
+       two summing nodes.
+     - The summing-node routing is redrawn mirror-symmetric about the axis.

@@ -265,3 +265,87 @@ one on the top plates, a third harmonic of −105 dB. That keeps the first
 finding's fix (TGs sized for their RC at ss_cold) and was not read by a
 reviewer with no part in it. It is covered by the switches bench, the settle
 and gain rows at every corner and the distortion records outside CI.
+
+Review of the modes and the other drawn blocks
+----------------------------------------------
+
+Before the gain select, the half-current mode and the drawing of sc_network,
+bias_ref and phase_gen, the plan for them was read by a reviewer with no part
+in it, against the circuit as built, by reading and hand calculation. The
+gain select and the drawn sampling network are built. The half-current mode
+and the drawn bias_ref and phase_gen are not built yet, so their findings
+name the test that must cover them and say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 22 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Bias drops set by I·R halve in the half-current mode
+     - At half current the drops across XR_VCASN and XR_VCASP halve, and the
+       input pair and the loads leave saturation at ss_cold.
+     - serious
+     - Switched series segments for XR_VCASN and XR_VCASP, and a second
+       mirror copy of the feed of XR_VX and XR_CM2 in LP.
+     - Not built yet. The OTA gain and settle benches in LP at every corner
+       and the device-voltage record in LP at ss_cold must cover it.
+   * - GAIN registered at the falling CLK edge splits a sample
+     - An enable that changes about 1 ns after the falling edge opens group
+       c's input switch before p1e, and its tie drains the sampled charge.
+     - serious
+     - The sequencer registers GAIN at the rising edge, a few ns before q1
+       rises, and PD selects gain 4.
+     - The row gain_change at every corner (GAIN from 4 to 1, 100 ns before
+       a falling edge: the hold at 4 and the next at 1, 0.5%), the
+       sequencer bench's check that no enable moves away from a rising edge
+       or PD, and the row gated_nonoverlap.
+   * - Single-unit groups cannot share a centroid
+     - a, b and Cf of one 250 fF unit each sit on three unit centres, so
+       gain 1 keeps a gradient.
+     - serious
+     - Every capacitor is built from 62.5 fF units (4, 4, 8 and 4 for a, b,
+       c and Cf), drawn on one centroid for each side.
+     - The capacitor bench of ``signoff/sc_network.toml`` on the extraction
+       (ratio error at each gain), the rows gain_error_gain at every corner
+       and gain_error_mismatch_gain1 over 30 samples.
+   * - Equal R1 and LP segments do not halve the current
+     - MN1 sits in moderate inversion, so an equal segment gives about 0.40
+       of the current.
+     - minor
+     - A segment near 0.67 R1 from the same unit resistor, set by simulation.
+     - Not built yet. The supply current in LP at tt must cover it.
+   * - An LP segment of Rz cannot be switched
+     - Rz sits at vo1, where a TG measures 22 kΩ at ss_cold, and a fixed Rz
+       loses about 9° of margin in LP.
+     - minor
+     - Rz is not switched, and becomes a triode MOS biased from the output
+       replica if the LP margin needs it.
+     - Not built yet. The stability bench in LP at every corner must cover
+       it.
+   * - The gain-1 input range overstresses the bootstrapped switches
+     - At turn-on the boosted gate rises above a bottom plate that has not
+       yet followed an input 0.45 V from VCM. On the schematic, which has no
+       wiring on the boosted nodes, that read 2.21 V at ff_hot.
+     - minor
+     - The switch bench covers the whole range and the drawn cell is judged.
+       Its wiring takes the boost to about 0.77 VDD with the 150 fF
+       bootstrap capacitor, and the switches are 0.7 µm wide for each
+       0.25 pF of their group.
+     - The switches bench on the drawn cell from 0.45 to 1.35 V at every
+       corner: rows input_switch and p2_switch (5 kΩ), bootstrap_vds,
+       bootstrap_gate and bootstrap_channel (2.05 V), and the rows of
+       ``signoff/sc_network.toml``.
+   * - Drawing a block drops the wire loads of the nets that leave it
+     - The estimates of OUTP, OUTN and VCM inside sc_network, and of the
+       fifteen phase lines inside phase_gen, would vanish with the block's
+       extraction.
+     - minor
+     - The sampling network's OUTP, OUTN and VCM estimates are in
+       boundswing.spice. The phase lines stay in phase_gen until it is
+       drawn.
+     - hold_delay and settle_time with the drawn sampling network. The phase
+       lines are not drawn yet.

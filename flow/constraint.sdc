@@ -25,5 +25,10 @@ set port_delay [expr {0.1 * $period}]
 set_input_delay {*}$outside -clock_fall -max $port_delay [get_ports pd]
 set_input_delay {*}$outside -clock_fall -min 0 [get_ports pd]
 
+# Time GAIN from the rising edge, which takes it
+set_input_delay {*}$outside -max $port_delay [get_ports {gain[*]}]
+set_input_delay {*}$outside -min 0 [get_ports {gain[*]}]
+
+# Budget the outputs
 set_output_delay {*}$outside -max $port_delay [all_outputs]
 set_output_delay {*}$outside -min 0 [all_outputs]

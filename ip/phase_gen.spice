@@ -72,7 +72,8 @@ xd2 ph2 fb2 vdd vss phase_gen_delay len=1.2
 .ends
 
 * The buffered power-down output is named pd_buf because SPICE does not tell PD from pd.
-.subckt phase_gen VDD VSS CLK PD force preset clk_buf pd_buf pd_b p1 p1_b p1e p1e_b p2 p2_b q1 q1_b q2 q2_b pre pre_b
+.subckt phase_gen VDD VSS CLK PD force preset enable_b enable_c clk_buf pd_buf pd_b p1 p1_b p1e p1e_b
++ p2 p2_b q1 q1_b q2 q2_b pre pre_b q1b q1b_b q1c q1c_b tieb tieb_b tiec tiec_b
 
 * buffer the clock pin
 * clk_buf n 1/0.15, p 2.5/0.25: a few flip-flop clock pins and the route
@@ -111,6 +112,23 @@ xpr2 pre_n pre_p VDD VSS phase_gen_inv wn=0.5 wp=1.25
 xprd pre_n pre VDD VSS phase_gen_inv wn=1 wp=2.5
 xprbd pre_p pre_b VDD VSS phase_gen_inv wn=1 wp=2.5
 
+* gate q1 with the group enables
+* The enables change only at a rising CLK edge, a few ns before q1 rises, so a gated q1 is
+* never cut short. The NOR of q1_b and the inverted enable keeps the edge of q1 and adds one
+* driver stage, which delays the opening of groups b and c past that of group a.
+xtb enable_b tieb VDD VSS phase_gen_inv wn=0.5 wp=1.25
+xtbd tieb tieb_b VDD VSS phase_gen_inv wn=0.5 wp=1.25
+xtc enable_c tiec VDD VSS phase_gen_inv wn=0.5 wp=1.25
+xtcd tiec tiec_b VDD VSS phase_gen_inv wn=0.5 wp=1.25
+xgb q1_b tieb gb VDD VSS phase_gen_nor2 wn=0.5 wp=2
+xgbm gb gb_n VDD VSS phase_gen_inv wn=0.5 wp=1.25
+xgbd gb_n q1b VDD VSS phase_gen_inv wn=1 wp=2.5
+xgbbd gb q1b_b VDD VSS phase_gen_inv wn=1 wp=2.5
+xgc q1_b tiec gc VDD VSS phase_gen_nor2 wn=0.5 wp=2
+xgcm gc gc_n VDD VSS phase_gen_inv wn=0.5 wp=1.25
+xgcd gc_n q1c VDD VSS phase_gen_inv wn=1 wp=2.5
+xgcbd gc q1c_b VDD VSS phase_gen_inv wn=1 wp=2.5
+
 * estimate the wire loads of the lines that leave the block
 cw_clk_buf clk_buf VSS 20f
 cw_pd pd_buf VSS 40f
@@ -127,4 +145,12 @@ cw_q2 q2 VSS 40f
 cw_q2_b q2_b VSS 40f
 cw_pre pre VSS 40f
 cw_pre_b pre_b VSS 40f
+cw_q1b q1b VSS 40f
+cw_q1b_b q1b_b VSS 40f
+cw_q1c q1c VSS 40f
+cw_q1c_b q1c_b VSS 40f
+cw_tieb tieb VSS 20f
+cw_tieb_b tieb_b VSS 20f
+cw_tiec tiec VSS 20f
+cw_tiec_b tiec_b VSS 20f
 .ends phase_gen

@@ -1,18 +1,20 @@
 * sc_network sampling and feedback capacitors
 
 * switch with a bootstrapped gate
-* The gate of sw rises to the voltage on a plus the charge of cb, so Vgs stays near VDD over the
-* input range. Once settled, every device keeps its terminals within VDD of each other, except the
-* gate of sw to the substrate, which reaches a + VDD as in any bootstrapped switch. The two PMOS
+* The gate of sw rises to the voltage on a plus the charge of cb, so Vgs stays near 0.77 VDD over
+* the input range on the drawn cell. Once settled, every device keeps its terminals within VDD of each other, except
+* the gate of sw to the substrate, which rises above VDD as in any bootstrapped switch. The two PMOS
 * whose drain rises above VDD sit in a well tied to top.
-.subckt sc_network_bootsw vdd vss a b on on_b wsw=2
+.subckt sc_network_bootsw vdd vss a b on on_b wsw=0.7
 
 * pass the signal
-* W = 2 gives about 0.5 kohm at ss_cold, a tenth of the 5 kohm that settling allows
+* wsw = 0.7 for each 0.25 pF of the group, about 3.1 kohm at 1.35 V at ss_cold on the drawn cell
 xsw b g a vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 as={0.29*wsw} ad={0.29*wsw} ps={2*wsw+0.58} pd={2*wsw+0.58}
 
 * store VDD while off
-* 150 fF keeps Vgs above 1.48 V at ss_cold, 0.92 of VDD after sharing with g
+* 150 fF lifts g about 0.77 VDD above a on the drawn cell, whose wiring adds about 26 fF to g
+* and top. This schematic has none of it and shows 0.88 VDD. Cut to 53 fF on the schematic's
+* figures, the drawn switch boosted by only 0.34 VDD and measured 193 kohm at 1.35 V at ss_cold.
 xcb top bot sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * recharge while off
@@ -65,41 +67,93 @@ xn a on b vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 as=13.92 ad=13.92 ps=96.58 pd=
 xp a on_b b vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 as=13.92 ad=13.92 ps=96.58 pd=96.58
 .ends
 
-.subckt sc_network VDD VSS INP INN VCM vgp vgn OUTP OUTN q1 q1_b p1e p1e_b p2 p2_b
+* hold a bottom plate at VCM
+* wtie = 8 for each 0.25 pF, about 25 ns on the group at ss_cold, where the tie passes 0.9 V near
+* threshold. At the start of p1 the output short kicks the top plates, and through them the
+* deselected bottom plates, in proportion to the last output. With a 1/2 um tie they had not
+* recovered when p1e opened at ss_cold, and gain 1 read 0.92% low.
+.subckt sc_network_tie vdd vss a b on on_b wtie=8
+xn a on b vss sky130_fd_pr__nfet_01v8 w={wtie} l=0.15 as={0.29*wtie} ad={0.29*wtie} ps={2*wtie+0.58} pd={2*wtie+0.58}
+xp a on_b b vdd sky130_fd_pr__pfet_01v8 w={wtie} l=0.15 as={0.29*wtie} ad={0.29*wtie} ps={2*wtie+0.58} pd={2*wtie+0.58}
+.ends
 
-* sample on four units a side
-* w = l = 11.03 makes 250 fF with the kit's 0.15 um edge term
-xcsp1 vgp bpp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsp2 vgp bpp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsp3 vgp bpp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsp4 vgp bpp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsn1 vgn bpn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsn2 vgn bpn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsn3 vgn bpn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsn4 vgn bpn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+.subckt sc_network VDD VSS INP INN VCM vgp vgn OUTP OUTN q1 q1_b q1b q1b_b q1c q1c_b
++ tieb tieb_b tiec tiec_b p1e p1e_b p2 p2_b
 
-* feed back one unit a side
-xcfp vgp OUTP sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcfn vgn OUTN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* sample on groups a, b and c
+* Every capacitor is made of 62.5 fF units (w = l = 5.44 with the kit's 0.15 um edge term), so
+* that a, b, c and Cf of one side can share one centroid in the drawn array. Group a (4 units)
+* samples at every gain, b (4 units) at gains 2 and 4, and c (8 units) at gain 4 only.
+xcsa_p1 vgp bap sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsa_p2 vgp bap sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsa_p3 vgp bap sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsa_p4 vgp bap sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsb_p1 vgp bbp sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsb_p2 vgp bbp sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsb_p3 vgp bbp sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsb_p4 vgp bbp sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsc_p1 vgp bcp sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsc_p2 vgp bcp sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsc_p3 vgp bcp sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsc_p4 vgp bcp sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsc_p5 vgp bcp sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsc_p6 vgp bcp sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsc_p7 vgp bcp sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsc_p8 vgp bcp sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsa_n1 vgn ban sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsa_n2 vgn ban sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsa_n3 vgn ban sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsa_n4 vgn ban sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsb_n1 vgn bbn sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsb_n2 vgn bbn sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsb_n3 vgn bbn sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsb_n4 vgn bbn sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsc_n1 vgn bcn sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsc_n2 vgn bcn sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsc_n3 vgn bcn sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsc_n4 vgn bcn sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsc_n5 vgn bcn sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsc_n6 vgn bcn sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsc_n7 vgn bcn sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsc_n8 vgn bcn sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 
-* connect the inputs in q1
-xinp VDD VSS INP bpp q1 q1_b sc_network_bootsw wsw=2
-xinn VDD VSS INN bpn q1 q1_b sc_network_bootsw wsw=2
+* feed back four units a side
+xcf_p1 vgp OUTP sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcf_p2 vgp OUTP sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcf_p3 vgp OUTP sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcf_p4 vgp OUTP sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcf_n1 vgn OUTN sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcf_n2 vgn OUTN sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcf_n3 vgn OUTN sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcf_n4 vgn OUTN sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+
+* connect the inputs in q1, each group behind its own enable
+* Widths follow the group's capacitance, so every group settles with the same R.C.
+xina_p VDD VSS INP bap q1 q1_b sc_network_bootsw wsw=0.7
+xinb_p VDD VSS INP bbp q1b q1b_b sc_network_bootsw wsw=0.7
+xinc_p VDD VSS INP bcp q1c q1c_b sc_network_bootsw wsw=1.4
+xina_n VDD VSS INN ban q1 q1_b sc_network_bootsw wsw=0.7
+xinb_n VDD VSS INN bbn q1b q1b_b sc_network_bootsw wsw=0.7
+xinc_n VDD VSS INN bcn q1c q1c_b sc_network_bootsw wsw=1.4
 
 * return the bottom plates to VCM in p2
-xhp VDD VSS VCM bpp p2 p2_b sc_network_bootsw wsw=2
-xhn VDD VSS VCM bpn p2 p2_b sc_network_bootsw wsw=2
+xhda_p VDD VSS VCM bap p2 p2_b sc_network_bootsw wsw=0.7
+xhdb_p VDD VSS VCM bbp p2 p2_b sc_network_bootsw wsw=0.7
+xhdc_p VDD VSS VCM bcp p2 p2_b sc_network_bootsw wsw=1.4
+xhda_n VDD VSS VCM ban p2 p2_b sc_network_bootsw wsw=0.7
+xhdb_n VDD VSS VCM bbn p2 p2_b sc_network_bootsw wsw=0.7
+xhdc_n VDD VSS VCM bcn p2 p2_b sc_network_bootsw wsw=1.4
+
+* tie a deselected group to VCM
+* The tie stays closed for as long as the group is deselected. In p2 it lies beside the
+* group's own p2 switch, and in p1 it keeps the bottom plate at VCM in place of the input.
+xtieb_p VDD VSS VCM bbp tieb tieb_b sc_network_tie wtie=8
+xtiec_p VDD VSS VCM bcp tiec tiec_b sc_network_tie wtie=16
+xtieb_n VDD VSS VCM bbn tieb tieb_b sc_network_tie wtie=8
+xtiec_n VDD VSS VCM bcn tiec tiec_b sc_network_tie wtie=16
 
 * reset the top plates in p1e
 xtp VDD VSS vgp VCM p1e p1e_b sc_network_tg
 xtn VDD VSS vgn VCM p1e p1e_b sc_network_tg
 
-* estimate the wire loads, with the bottom-plate parasitic of the MIM stacks
-cw_bpp bpp VSS 30f
-cw_bpn bpn VSS 30f
-cw_vgp vgp VSS 10f
-cw_vgn vgn VSS 10f
-cw_outp OUTP VSS 10f
-cw_outn OUTN VSS 10f
-cw_vcm VCM VSS 30f
 .ends sc_network

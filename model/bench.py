@@ -6,6 +6,7 @@ import json
 import os
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -17,22 +18,27 @@ from model import decks, figures, fit, spice  # noqa: E402
 from model import stage as model  # noqa: E402
 
 TOP = ROOT / "ip" / "boundswing.spice"
+CONFIG = ROOT / "signoff" / "boundswing.toml"
 FIXTURE = ROOT / "benches" / "fixture.spice"
 
-# Holds of the block run: a small step, full-scale steps both ways, half-scale steps that part the
-# input from the previous output, then the DAC's kick alone, whose end gives the ties
-BLOCK_LEVELS = (0.005, 0.2, -0.2, 0.1, -0.1, 0.0)
+# Holds of the block run as the differential outputs they aim for: a small step, full-scale steps
+# both ways, half-scale steps that part the input from the previous output, then the DAC's kick
+# alone, whose end gives the ties
+BLOCK_OUTPUTS = (0.02, 0.8, -0.8, 0.4, -0.4, 0.0)
 
 # Holds of the whole circuit; the first one only loads the DAC and is not compared
-WHOLE_LEVELS = (0.0, 0.2, -0.15, 0.075, -0.2)
+WHOLE_OUTPUTS = (0.0, 0.8, -0.6, 0.3, -0.8)
 
 # First hold after the forced reset of a wake, which ends at the third rising CLK edge
 FIRST_HOLD = decks.FIRST_RISE + 2.5 * decks.PERIOD
 
-# 1.2 Vpp differential output
+# 1.2 Vpp differential output at every gain
 SINE_COUNT = 4096
 SINE_CYCLES = 383
-SINE_AMPLITUDE = 0.15
+SINE_OUTPUT = 0.6
+
+# Cells whose plain capacitors on the summing nodes the model adds
+WIRED_CELLS = ("ota", "sc_network", "boundswing")
 
 STARTED = time.monotonic()
 
@@ -42,7 +48,7 @@ def report(text):
 
 
 def environment():
-    """The corner that signoff gives, and the files that it writes for this run."""
+    """The corner and gain that signoff gives, and the files that it writes for this run."""
     names = ["SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
@@ -51,13 +57,32 @@ def environment():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(corner[name]).is_file():
             raise spice.SimulationError(f"{name} names no file: {corner[name]}")
+    corner["gain"] = selected_gain(os.environ.get("SIGNOFF_GAIN"))
     return corner
+
+
+def selected_gain(text):
+    """The gain that signoff passes in SIGNOFF_GAIN (1, 2 or 4), and 4 when it passes none."""
+    if text is None or not text.strip():
+        return 4
+    try:
+        value = float(text)
+    except ValueError:
+        raise spice.SimulationError(f"SIGNOFF_GAIN {text!r} is not a number") from None
+    if value not in decks.GAINS:
+        raise spice.SimulationError(f"SIGNOFF_GAIN {text!r} is not 1, 2 or 4")
+    return int(value)
+
+
+def inputs_for(outputs, gain):
+    """Differential inputs that aim at the given outputs at GAIN."""
+    return tuple(output / gain for output in outputs)
 
 
 # Block run in hold
 
 def block_run(corner, folder, top_text, fixture_text):
-    holds = decks.hold_schedule(BLOCK_LEVELS, FIRST_HOLD)
+    holds = decks.hold_schedule(inputs_for(BLOCK_OUTPUTS, corner["gain"]), FIRST_HOLD)
     stop = holds.falls[-1] + decks.PERIOD / 2
     report(f"block run: {len(holds.falls)} holds to {stop * 1e6:g} us")
     spice.run(decks.hold_deck(corner["SIGNOFF_HEADER"], corner["netlists"], top_text, fixture_text, holds, stop), "hold", folder)
@@ -86,12 +111,12 @@ def hold_records(columns, holds):
     return records
 
 
-def tie_values(columns, holds):
+def tie_values(columns, holds, gain):
     """Capacitor-held nodes at the end of the last hold, which holds zero, and the level-shift dividers."""
     time_axis = columns["time"]
     last = holds.ends()[-1] - 10e-9
     values = {node: figures.value_at(time_axis, columns[f"v({node})"], last) for node in decks.WATCHED}
-    moved = [end - 10e-9 for level, end in zip(holds.levels, holds.ends()) if abs(level) >= 0.1]
+    moved = [end - 10e-9 for level, end in zip(holds.levels, holds.ends()) if abs(level * gain) >= 0.4]
 
     def swing(positive, negative):
         return figures.differential_at(columns, moved, f"v(xota.{positive})", f"v(xota.{negative})")
@@ -160,11 +185,14 @@ def noise_run(corner, folder, top_text, fixture_text, values, following):
 
 # Whole circuit
 
-def whole_run(corner, folder, levels=WHOLE_LEVELS, name="whole", minutes=5, reltol=None):
+def whole_run(corner, folder, levels=None, name="whole", minutes=5, reltol=None):
+    if levels is None:
+        levels = inputs_for(WHOLE_OUTPUTS, corner["gain"])
     holds = decks.hold_schedule(levels, FIRST_HOLD)
     stop = holds.falls[-1] + decks.PERIOD / 2
-    report(f"whole circuit: {len(holds.falls)} holds to {stop * 1e6:g} us")
-    deck = decks.whole_deck(corner["SIGNOFF_HEADER"], corner["netlists"], FIXTURE, holds, stop, name, reltol)
+    report(f"whole circuit: {len(holds.falls)} holds to {stop * 1e6:g} us, GAIN pins at gain {corner['gain']}")
+    fixture_text = decks.set_gain(spice.inline(FIXTURE), corner["gain"])
+    deck = decks.whole_deck(corner["SIGNOFF_HEADER"], corner["netlists"], fixture_text, holds, stop, name, reltol)
     spice.run(deck, name, folder, minutes=minutes)
     columns = spice.read_table(folder / f"{name}.dat", ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(ready)"])
     if columns["v(ready)"][-1] < float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2:
@@ -175,58 +203,126 @@ def whole_run(corner, folder, levels=WHOLE_LEVELS, name="whole", minutes=5, relt
 
 # Main
 
+def drawn_extractions(given):
+    """C-only extractions of the drawn cells other than the bench's own, from make pex.
+
+    signoff gives a command bench only its own cell, so the other drawn cells come from the
+    extractions that signoff extract wrote into build/extracted. One older than its layout or
+    its schematic stops the bench.
+    """
+    config = tomllib.loads(CONFIG.read_text())
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    found = []
+    for name in drawn:
+        if name in spice.subcircuits(given):
+            continue
+        path = ROOT / "build" / "extracted" / f"{name}.spice"
+        if not path.is_file():
+            raise spice.SimulationError(f"no extraction {path.relative_to(ROOT)}; run make pex")
+        sources = [ROOT / "build" / "layout" / f"{name}.gds", ROOT / "ip" / f"{name}.spice"]
+        if any(source.is_file() and source.stat().st_mtime > path.stat().st_mtime for source in sources):
+            raise spice.SimulationError(f"{path.relative_to(ROOT)} is older than its layout or schematic; run make pex")
+        found.append(path)
+    return found
+
+
 def gather_cells(corner, folder):
-    """The cells of the run: the bench's own from signoff, then the rest of the top level from the project."""
+    """The cells of the run: the bench's own from signoff, the other drawn cells, then the rest from the project."""
     given = Path(corner["SIGNOFF_NETLIST"]).read_text()
+    extracted = drawn_extractions(given)
+    drawn = given + "".join(path.read_text() for path in extracted)
     rest = folder / "other_cells.spice"
-    rest.write_text("* Cells around the bench's own, from the project's files\n" + spice.other_cells(TOP, given))
-    corner["netlists"] = [corner["SIGNOFF_NETLIST"], rest.name]
-    return given + rest.read_text()
+    rest.write_text("* Cells around the drawn ones, from the project's files\n" + spice.other_cells(TOP, drawn))
+    corner["netlists"] = [corner["SIGNOFF_NETLIST"], *[str(path) for path in extracted], rest.name]
+    for path in extracted:
+        report(f"drawn cell from {path.relative_to(ROOT)}")
+    return drawn + rest.read_text()
 
 
-def with_wires(netlist, cf, cin):
-    """Feedback and input capacitance with the drawn OTA's wires on the summing nodes, both sides averaged.
+def sampling_groups(sampling, side="p"):
+    """Sampling units of groups a, b and c, found by their bottom-plate nets."""
+    plates = [decks.plate(group, side) for group in decks.GROUPS]
+    stray = sorted(set(sampling) - set(plates))
+    if stray:
+        raise spice.SimulationError(f"sc_network: a sampling capacitor on {stray[0]}, which is no group's bottom plate")
+    missing = [net for net in plates if net not in sampling]
+    if missing:
+        raise spice.SimulationError(f"sc_network: no sampling capacitor on {missing[0]}")
+    return {group: sampling[net] for group, net in zip(decks.GROUPS, plates)}
+
+
+def split(groups, gain):
+    """Sampling capacitance of the groups that GAIN selects, and of the groups that it leaves idle."""
+    chosen = decks.GAINS[gain]
+    return (sum(value for group, value in groups.items() if group in chosen),
+            sum(value for group, value in groups.items() if group not in chosen))
+
+
+def with_wires(netlist, cf, cin, groups):
+    """Feedback, input and group capacitances with the wires on the summing nodes, both sides averaged.
 
     A coupling from the output on which a side's Cf closes adds to Cf, one from the other output
-    takes away from it, and every wire capacitor adds to the summing node's total. The schematic
-    has none, so both values come back unchanged.
+    takes away from it, and a coupling to a group's bottom plate on either side does the same to
+    that group. Every wire capacitor adds to the summing node's total. A drawn cell gives them
+    from its C-only extraction, a schematic gives its wire estimates to ground.
     """
-    shifts, extras = [], []
-    for summing, same, other in (("vgp", "outp", "outn"), ("vgn", "outn", "outp")):
-        wires = spice.node_capacitors(netlist, summing)
-        own, opposite = wires.pop(same, 0.0), wires.pop(other, 0.0)
-        shifts.append(own - opposite)
-        extras.append(sum(wires.values()) + 2 * opposite)
-    report(f"summing-node wires: Cf {np.mean(shifts) * 1e15:+.3f} fF, Cin {np.mean(extras) * 1e15:+.2f} fF")
-    return cf + float(np.mean(shifts)), cin + float(np.mean(extras))
+    shifts = {name: [] for name in ("cf", *groups)}
+    extras = []
+    for side, other in (("p", "n"), ("n", "p")):
+        wires = {}
+        for cell in WIRED_CELLS:
+            for net, value in spice.node_capacitors(netlist, f"vg{side}", cell).items():
+                wires[net] = wires.get(net, 0.0) + value
+        pairs = {"cf": (f"out{side}", f"out{other}"),
+                 **{group: (decks.plate(group, side), decks.plate(group, other)) for group in groups}}
+        crossed = 0.0
+        for name, (same, opposite) in pairs.items():
+            own, reverse = wires.pop(same, 0.0), wires.pop(opposite, 0.0)
+            shifts[name].append(own - reverse)
+            crossed += reverse
+        extras.append(sum(wires.values()) + 2 * crossed)
+    shift = {name: float(np.mean(values)) for name, values in shifts.items()}
+    report(f"summing-node wires: Cf {shift['cf'] * 1e15:+.3f} fF, "
+           + ", ".join(f"group {group} {shift[group] * 1e15:+.3f} fF" for group in groups)
+           + f", Cin {np.mean(extras) * 1e15:+.2f} fF")
+    return (cf + shift["cf"], cin + float(np.mean(extras)),
+            {group: value + shift[group] for group, value in groups.items()})
 
 
 def build_stage(corner, folder):
+    """The stage at the corner and gain of the run, and the capacitance of each sampling group."""
     # Find the tied nets, the capacitors and the OTA's input devices
     netlist = gather_cells(corner, folder)
+    network = spice.subcircuits(netlist).get("sc_network", ([], []))[1]
+    decks.use_network(flat=any("xhda_p_g" in card.split() for card in network))
     top_text = spice.top_level(TOP)
-    fixture_text = spice.inline(FIXTURE)
-    missing = decks.missing_nets(netlist, top_text)
+    fixture_text = decks.set_gain(spice.inline(FIXTURE), corner["gain"])
+    missing = decks.missing_nets(netlist, top_text, decks.WATCHED + decks.ENABLES)
     if missing:
-        raise spice.SimulationError(f"no net {missing[0]} for its tie; inside ota it must be a labelled net")
+        raise spice.SimulationError(f"no net {missing[0]} for its tie or source; inside ota it must be a labelled net")
     sampling, feedback = spice.capacitor_units(netlist)
+    grouped = sampling_groups(sampling)
     _, dac_size = decks.sar_switch(fixture_text)
-    units = sorted(set(sampling + feedback + [dac_size]))
+    units = sorted(set(sum(grouped.values(), []) + feedback + [dac_size]))
     devices = spice.gate_devices(netlist)
+    report("sampling units: " + ", ".join(f"group {group} {len(sizes)}" for group, sizes in grouped.items())
+           + f", feedback {len(feedback)}; gain {corner['gain']} samples on {' '.join(decks.GAINS[corner['gain']])}")
 
     # Simulate the blocks at this corner
     holds, columns = block_run(corner, folder, top_text, fixture_text)
-    values, following = tie_values(columns, holds)
+    values, following = tie_values(columns, holds, corner["gain"])
     report(f"level-shift dividers {following['p']:.3f} (PMOS) and {following['n']:.3f} (NMOS)")
     transfer, cin, unit = transfer_run(corner, folder, top_text, values, following, devices, units)
-    cs = sum(unit[size] for size in sampling)
-    cf, cin = with_wires(netlist, sum(unit[size] for size in feedback), cin)
+    groups = {group: sum(unit[size] for size in sizes) for group, sizes in grouped.items()}
+    cf, cin, groups = with_wires(netlist, sum(unit[size] for size in feedback), cin, groups)
+    cs, cs_idle = split(groups, corner["gain"])
     output_noise = noise_run(corner, folder, top_text, fixture_text, values, following)
     resistance, inductance, shunt = impedance_run(corner, folder, top_text, fixture_text, values, following)
     switch = switch_run(corner, folder, fixture_text)
 
     # Fit the settling and the output common mode
-    base = model.Stage(cs=cs, cf=cf, cin=cin, transfer=transfer, temperature=float(corner["SIGNOFF_TEMP"]),
+    base = model.Stage(cs=cs, cs_idle=cs_idle, cf=cf, cin=cin, transfer=transfer,
+                       temperature=float(corner["SIGNOFF_TEMP"]),
                        dac_close=decks.DAC_CLOSE + decks.EDGE, hold_end=decks.PERIOD / 2 - decks.DAC_OPEN)
     records = hold_records(columns, holds)
     report("settling: fitting two poles with slew limiting to the block run's holds")
@@ -245,7 +341,9 @@ def build_stage(corner, folder):
     memory, memory_residual = fit.fit_memory(previous, errors)
     stage = dataclasses.replace(loaded, memory=memory, ota_noise=output_noise / base.ideal_gain)
 
-    report(f"Cs {cs * 1e12:.4f} pF, Cf {cf * 1e12:.4f} pF, Cin {cin * 1e15:.1f} fF")
+    report("groups " + ", ".join(f"{group} {value * 1e12:.4f} pF" for group, value in groups.items())
+           + f"; Cs {cs * 1e12:.4f} pF sampling, {cs_idle * 1e12:.4f} pF idle, Cf {cf * 1e12:.4f} pF, "
+           f"Cin {cin * 1e15:.1f} fF")
     report("output common mode {:+.2f}, {:+.2f} and {:+.2f} mV from VCM at 0, +0.8 and -0.8 V".format(
         *(1e3 * model.common_mode_error(stage, [0.0, 0.8, -0.8]))))
     report(f"reset memory {memory * 1e3:+.3f} mV/V of the previous output, "
@@ -265,10 +363,15 @@ def build_stage(corner, folder):
     # Check the model against the block run that it was fitted to
     predicted = model.end_of_hold(stage, holds.levels, previous=records[0]["previous"])
     report(f"block run against the model: largest difference {figures.largest_difference(predicted, ends) * 1e3:.3f} mV")
-    return stage
+    return stage, groups
 
 
-def summary(corner, stage, agreement, sfdr, noise, record):
+def noise_by_gain(stage, groups):
+    """Input-referred noise at each gain, with the hold's output noise of this run."""
+    return {gain: model.input_noise(model.regrouped(stage, *split(groups, gain))) for gain in sorted(decks.GAINS)}
+
+
+def summary(corner, gain, stage, groups, found, record):
     """Figures, parameters with their units, noise parts and the sine's held outputs, for model.json."""
 
     def entry(value, unit):
@@ -279,9 +382,12 @@ def summary(corner, stage, agreement, sfdr, noise, record):
 
     return {
         "corner": corner,
-        "figures": {"agreement_mv": agreement * 1e3, "sfdr_db": sfdr, "noise_uv": noise * 1e6},
+        "gain": gain,
+        "figures": found,
         "parameters": {
-            "cs": entry(stage.cs, "F"),
+            "cs": entry(stage.cs, "F, sampling at this gain"),
+            "cs_idle": entry(stage.cs_idle, "F, groups left out at this gain"),
+            **{f"group_{group}": entry(value, "F") for group, value in groups.items()},
             "cf": entry(stage.cf, "F"),
             "cin": entry(stage.cin, "F"),
             "transfer": polynomial(stage.transfer, "V/V^k, OTA input against the settled output"),
@@ -300,9 +406,9 @@ def summary(corner, stage, agreement, sfdr, noise, record):
             "ota_noise": entry(stage.ota_noise, "V rms, input-referred"),
         },
         "noise_uv": {"sampled_ktc": model.sampling_noise(stage) * 1e6, "ota_in_hold": stage.ota_noise * 1e6,
-                     "total": noise * 1e6, "estimate": True},
+                     "total": model.input_noise(stage) * 1e6, "estimate": True},
         "reset_memory": entry(stage.memory, "V/V of the previous held output"),
-        "sine": {"count": SINE_COUNT, "cycles": SINE_CYCLES, "input_amplitude": entry(SINE_AMPLITUDE, "V"),
+        "sine": {"count": SINE_COUNT, "cycles": SINE_CYCLES, "input_amplitude": entry(SINE_OUTPUT / gain, "V"),
                  "held_output": entry([float(value) for value in record], "V")},
     }
 
@@ -311,41 +417,47 @@ def main():
     try:
         corner = environment()
         folder = Path(corner["SIGNOFF_DIR"]).resolve()
+        gain = corner["gain"]
         report(f"corner {corner['SIGNOFF_CORNER']}, {os.environ.get('SIGNOFF_VDD', '?')} V, {corner['SIGNOFF_TEMP']} C, "
-               f"working in {folder}")
-        stage = build_stage(corner, folder)
+               f"gain {gain}, working in {folder}")
+        stage, groups = build_stage(corner, folder)
 
         # Compare the held outputs with the whole circuit
         holds, measured = whole_run(corner, folder)
         predicted = model.end_of_hold(stage, holds.levels)
         for level, transistor, behaviour in list(zip(holds.levels, measured, predicted))[1:]:
-            report(f"input {level:+.3f} V: transistors {transistor:+.6f} V, model {behaviour:+.6f} V, "
+            report(f"input {level:+.4f} V: transistors {transistor:+.6f} V, model {behaviour:+.6f} V, "
                    f"difference {(behaviour - transistor) * 1e3:+.3f} mV")
         agreement = figures.largest_difference(predicted[1:], measured[1:])
 
         # Run a coherent sine through the model
-        report(f"spectrum: {SINE_COUNT} coherent samples, {SINE_CYCLES} cycles, {2 * SINE_AMPLITUDE * 4:.1f} Vpp out")
-        sine = figures.coherent_sine(SINE_COUNT, SINE_CYCLES, SINE_AMPLITUDE)
+        amplitude = SINE_OUTPUT / gain
+        report(f"spectrum: {SINE_COUNT} coherent samples, {SINE_CYCLES} cycles, {2 * amplitude * gain:.1f} Vpp out")
+        sine = figures.coherent_sine(SINE_COUNT, SINE_CYCLES, amplitude)
         record = model.end_of_hold(stage, sine, periodic=True)
         sfdr = figures.sfdr_db(record, SINE_CYCLES)
         report("spectrum: HD2 {:.1f}, HD3 {:.1f}, HD5 {:.1f} dB".format(
             *(figures.harmonic_db(record, SINE_CYCLES, order) for order in (2, 3, 5))))
 
-        # Add the noise in power
+        # Add the noise in power, at this gain and at each gain
         report(f"noise estimate: kT/C {model.sampling_noise(stage) * 1e6:.1f} uV, OTA in hold {stage.ota_noise * 1e6:.1f} uV")
         noise = model.input_noise(stage)
+        by_gain = noise_by_gain(stage, groups)
+        report("noise estimate by gain: " + ", ".join(f"{value * 1e6:.1f} uV at gain {key}"
+                                                      for key, value in by_gain.items()))
+        found = {"agreement_mv": agreement * 1e3, "sfdr_db": sfdr, "noise_uv": noise * 1e6,
+                 **{f"noise_gain{key}_uv": value * 1e6 for key, value in by_gain.items()}}
 
         # Keep the parameters and the sine for plots
         path = folder / "model.json"
-        path.write_text(json.dumps(summary(corner["SIGNOFF_CORNER"], stage, agreement, sfdr, noise, record), indent=1))
+        path.write_text(json.dumps(summary(corner["SIGNOFF_CORNER"], gain, stage, groups, found, record), indent=1))
         report(f"parameters and the {SINE_COUNT} held outputs written to {path.name}")
     except (spice.SimulationError, fit.FitError, figures.MeasureError, ValueError, OSError) as error:
         report(f"failed: {error}")
         return 1
 
-    print(f"agreement_mv = {agreement * 1e3:.4f}")
-    print(f"sfdr_db = {sfdr:.2f}")
-    print(f"noise_uv = {noise * 1e6:.2f}")
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}" if name == "agreement_mv" else f"{name} = {value:.2f}")
     return 0
 
 

@@ -1,5 +1,6 @@
 # ngspice decks of the model bench
 
+import re
 from dataclasses import dataclass
 
 from model import spice
@@ -12,13 +13,36 @@ DAC_OPEN = 10e-9
 SEQUENCER_DELAY = 50e-9
 VCM = 0.9
 
+# Sampling groups of each gain, and their bottom-plate nets in sc_network
+GAINS = {4: "abc", 2: "ab", 1: "a"}
+GROUPS = "abc"
+
+
+def plate(group, side):
+    return f"b{group}{side}"
+
+
 # Nodes that only capacitors hold during the hold phase
 # Inside ota they must be nets labelled in its layout, or they vanish from the extraction. The
 # control nodes are the top-level nets vctl1 and vctl2, where boundswing.spice joins each pair
-# of gate and sense ports.
-BOOSTED = ["xnetwork.xhp.g", "xnetwork.xhn.g"]
-HELD = ["vgp", "vgn", "xota.gpp", "xota.gpn", "xota.gnp", "xota.gnn", "vctl1", "vctl2", *BOOSTED]
-WATCHED = HELD + ["xota.vo1p", "xota.vo1n", "outp", "outn"]
+# of gate and sense ports. Every group's p2 switch closes in hold at every gain.
+def boosted(flat=False):
+    """Boosted gates of the six p2 switches, by their schematic path or by the flat extraction's net names."""
+    return [f"xnetwork.xhd{group}_{side}{'_' if flat else '.'}g" for side in "pn" for group in GROUPS]
+
+
+def use_network(flat):
+    """Name the boosted gates as the sampling network in the run names them."""
+    global BOOSTED, HELD, WATCHED
+    BOOSTED = boosted(flat)
+    HELD = ["vgp", "vgn", "xota.gpp", "xota.gpn", "xota.gnp", "xota.gnn", "vctl1", "vctl2", *BOOSTED]
+    WATCHED = HELD + ["xota.vo1p", "xota.vo1n", "outp", "outn"]
+
+
+use_network(flat=False)
+
+# Group enables, which sources drive in place of the sequencer
+ENABLES = ["enable_b", "enable_c"]
 
 # Phase lines of the top level and their levels in hold
 HOLD_LEVELS = [("p1", "0"), ("p1_b", "{vdd}"), ("q1", "0"), ("q1_b", "{vdd}"), ("q2", "{vdd}"), ("q2_b", "0"),
@@ -70,6 +94,18 @@ def dac_sources(static=False, closed=True):
             f"vdac_off dac_off 0 pulse({{vdd}} 0 {start:g} {EDGE:g} {EDGE:g} {width:g} {PERIOD:g})"]
 
 
+def set_gain(fixture_text, gain):
+    """The fixture with its gain parameter set to GAIN.
+
+    The fixture's own .param comes after signoff's header, and ngspice keeps the last value of a
+    parameter, so the gain is written into the fixture itself.
+    """
+    text, count = re.subn(r"(?im)^(\.param\b.*?\bgain\s*=\s*)\S+", rf"\g<1>{gain:g}", fixture_text)
+    if count != 1:
+        raise spice.SimulationError(f"the fixture sets its gain parameter {count} times, not once")
+    return text
+
+
 def without_sequencer(top_text):
     """Cards of the top level with its sequencer taken out and VSS written as node 0."""
     lines = []
@@ -93,7 +129,8 @@ def block_circuit(top_text, fixture_text, static=False, holds=None, dac_closed=T
     """The fixture with the top level in place of its DUT, less the sequencer.
 
     Sources take the sequencer's place. As after a wake, force holds the reset phase until the
-    third rising CLK edge, and preset is high from the second rising edge to the third.
+    third rising CLK edge, and preset is high from the second rising edge to the third. The group
+    enables hold the fixture's gain throughout.
     """
     lines = ["* pins", "vpd pd_src 0 0", clock_source(static)]
     if static:
@@ -105,7 +142,12 @@ def block_circuit(top_text, fixture_text, static=False, holds=None, dac_closed=T
                   f"vpreset preset_src 0 pwl(0 0 {second:g} 0 {second + EDGE:g} {{vdd}} {third:g} {{vdd}} "
                   f"{third + EDGE:g} 0)",
                   *input_sources(holds)]
-    lines += ["rforce force_src force 1k", "rpreset preset_src preset 1k", *dac_sources(static, dac_closed), "",
+    lines += ["rforce force_src force 1k", "rpreset preset_src preset 1k"]
+
+    # Select the groups from the fixture's gain, as the sequencer does from the GAIN pins
+    lines += ["venable_b enable_b_src 0 {gain > 1.5 ? vdd : 0}", "venable_c enable_c_src 0 {gain > 3 ? vdd : 0}",
+              "renable_b enable_b_src enable_b 1k", "renable_c enable_c_src enable_c 1k"]
+    lines += [*dac_sources(static, dac_closed), "",
               "* fixture", *without_dut(fixture_text), "",
               "* the top level without its sequencer", *without_sequencer(top_text)]
     return "\n".join(lines) + "\n"
@@ -167,13 +209,14 @@ def tie_lines(values, following, driven=False):
     return "\n".join(lines) + "\n"
 
 
-def missing_nets(cells_text, top_text, nodes=WATCHED):
+def missing_nets(cells_text, top_text, nodes=None):
     """Nodes among NODES that name no net of the top level or of the subcircuit on their path.
 
     A tie on a net that does not exist would make its own node and hold nothing, so the bench
     must stop on any name that this returns.
     """
     blocks = spice.subcircuits(cells_text + "\n" + top_text)
+    nodes = WATCHED if nodes is None else nodes
     missing = []
     for node in nodes:
         *path, net = node.lower().split(".")
@@ -358,7 +401,7 @@ wrdata switch.dat v(mean) v(half) i(vprobe)
 """
 
 
-def whole_deck(header, netlist, fixture, holds, stop, name="whole", reltol=None):
+def whole_deck(header, netlist, fixture_text, holds, stop, name="whole", reltol=None):
     """The whole circuit in its fixture, power-down released before the first clock edge, written to NAME.dat.
 
     RELTOL, when given, tightens the simulator's relative tolerance over the header's.
@@ -366,7 +409,9 @@ def whole_deck(header, netlist, fixture, holds, stop, name="whole", reltol=None)
     vectors = "v(clk) v(ready) v(outp) v(outn) v(dacp) v(dacn) v(inp) v(inn)"
     tolerance = f".option reltol={reltol:g}\n" if reltol else ""
     return f"""boundswing model, whole circuit
-{includes(header, netlist)}{tolerance}.include "{fixture}"
+{includes(header, netlist)}{tolerance}
+* fixture
+{fixture_text}
 
 vpd pd_src 0 pulse({{vdd}} 0 0.5u 2n 2n 1 1)
 {clock_source()}

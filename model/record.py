@@ -17,7 +17,7 @@ from model import stage as model  # noqa: E402
 # fundamental, at about the sample rate's fraction of the model's own 383 in 4096.
 COUNT = 64
 CYCLES = 7
-AMPLITUDE = 0.15
+OUTPUT_AMPLITUDE = 0.6
 ORDERS = (2, 3, 4, 5)
 
 # The last twelve levels of the record lead it and are not counted. The output common mode is still
@@ -30,8 +30,8 @@ LEADING = 12
 RELTOL = 1e-4
 
 
-def record_levels():
-    sine = figures.coherent_sine(COUNT, CYCLES, AMPLITUDE)
+def record_levels(gain):
+    sine = figures.coherent_sine(COUNT, CYCLES, OUTPUT_AMPLITUDE / gain)
     return np.concatenate((sine[-LEADING:], sine))
 
 
@@ -52,11 +52,11 @@ def main():
     try:
         corner = bench.environment()
         folder = Path(corner["SIGNOFF_DIR"]).resolve()
-        bench.report(f"record at {corner['SIGNOFF_CORNER']}, working in {folder}")
-        stage = bench.build_stage(corner, folder)
+        bench.report(f"record at {corner['SIGNOFF_CORNER']}, gain {corner['gain']}, working in {folder}")
+        stage, _ = bench.build_stage(corner, folder)
 
         # Run the record on transistors
-        levels = record_levels()
+        levels = record_levels(corner["gain"])
         bench.report(f"record: {COUNT} holds of {CYCLES} cycles after {LEADING} leading holds")
         _, measured = bench.whole_run(corner, folder, levels, name="record", minutes=60, reltol=RELTOL)
         transistors = measured[LEADING:]

@@ -160,11 +160,15 @@ def number(text):
 
 
 def capacitor_units(cells, network="sc_network", summing="vgp", output="outp"):
-    """MIM capacitors on one summing node as (sampling, feedback) lists of (w, l) in um."""
+    """MIM capacitors on one summing node as ({bottom-plate net: sampling units}, feedback units).
+
+    Each unit is its (w, l) in um. Sampling units that share a bottom plate switch together, so
+    they are grouped by that net, which the drawn network keeps as a label.
+    """
     blocks = subcircuits(cells)
     if network not in blocks:
         raise SimulationError(f"the netlist has no subcircuit {network}")
-    sampling, feedback = [], []
+    sampling, feedback = {}, []
     for card in blocks[network][1]:
         if not card.startswith("x"):
             continue
@@ -177,7 +181,10 @@ def capacitor_units(cells, network="sc_network", summing="vgp", output="outp"):
             raise SimulationError(f"{network}: a MIM capacitor without w and l") from None
         copies = int(number(parameters.get("m", "1")))
         other = nodes[1] if nodes[0] == summing else nodes[0]
-        (feedback if other == output else sampling).extend([size] * copies)
+        if other == output:
+            feedback.extend([size] * copies)
+        else:
+            sampling.setdefault(other, []).extend([size] * copies)
     if not sampling or not feedback:
         raise SimulationError(f"{network}: no sampling or no feedback capacitor on {summing}")
     return sampling, feedback

@@ -1,7 +1,7 @@
 # Behavioural model of the boundswing stage
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -47,9 +47,12 @@ class Stage:
     """Parameters of one corner. Voltages are differential (OUTP - OUTN, INP - INN) unless named otherwise."""
 
     # capacitors of one side (F)
+    # cs samples the input. The groups that the gain leaves out (cs_idle) keep their bottom plates
+    # at VCM, so they carry no signal charge and only load the summing node.
     cs: float = 1e-12
     cf: float = 0.25e-12
     cin: float = 0.0
+    cs_idle: float = 0.0
 
     # OTA input (vgp - vgn) that holds a settled output vout, as sum(c[k] * vout**k)
     transfer: tuple = (0.0,)
@@ -91,7 +94,7 @@ class Stage:
     @property
     def total(self):
         """Capacitance on one summing node."""
-        return self.cs + self.cf + self.cin
+        return self.cs + self.cs_idle + self.cf + self.cin
 
 
 # Static transfer
@@ -115,7 +118,7 @@ def open_loop_gain(stage, vout):
 def settled_output(stage, vin, previous=0.0, iterations=30):
     """Output once the hold has settled, from the charge kept on each summing node.
 
-    Cf*(vout - e) - Cs*vin = (Cs + Cf + Cin)*vg, with vg the OTA input that holds vout. The
+    Cf*(vout - e) - Cs*vin = (Cs + Cidle + Cf + Cin)*vg, with vg the OTA input that holds vout. The
     reset leaves the summing nodes and outputs slightly off when the top plates open, which
     adds e = memory*previous to the held output.
     """
@@ -290,7 +293,10 @@ def end_of_hold(stage, inputs, previous=0.0, periodic=False, limit=60, tolerance
 # Noise, an estimate
 
 def sampling_noise(stage):
-    """Input-referred rms of the charge sampled on both sides when the top plates open, 2kT(Cs+Cf+Cin)/Cs^2."""
+    """Input-referred rms of the charge sampled on both sides when the top plates open, 2kT(Ctotal)/Cs^2.
+
+    Ctotal is every capacitor on the summing node, idle groups included.
+    """
     kelvin = stage.temperature + 273.15
     return math.sqrt(2 * BOLTZMANN * kelvin * stage.total / stage.cs ** 2)
 
@@ -302,3 +308,16 @@ def input_noise(stage):
     operating point and the sum is an estimate.
     """
     return math.hypot(sampling_noise(stage), stage.ota_noise)
+
+
+def regrouped(stage, cs, cs_idle):
+    """The stage with another split of its sampling capacitance, as at another gain.
+
+    The summing node keeps its total, so the hold's output noise stays and its input-referred
+    part scales with the new gain.
+    """
+    output_noise = stage.ota_noise * stage.ideal_gain
+    changed = replace(stage, cs=cs, cs_idle=cs_idle)
+    if not math.isclose(changed.total, stage.total, rel_tol=1e-9):
+        raise ValueError("a new split of the sampling groups must keep the capacitance on the summing node")
+    return replace(changed, ota_noise=output_noise / changed.ideal_gain)

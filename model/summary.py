@@ -8,11 +8,13 @@ from pathlib import Path
 
 def lines(record):
     """Text lines for the figures, the noise parts and every fitted parameter of a model.json."""
-    out = [f"model at {record['corner']}, OTA from the C-only extraction of its drawn core"]
+    out = [f"model at {record['corner']}, gain {record['gain']}, OTA from the C-only extraction of its drawn core"]
     figures = record["figures"]
     out += [f"  agreement_mv  {figures['agreement_mv']:.4f}  (model against the whole circuit)",
             f"  sfdr_db       {figures['sfdr_db']:.2f}",
-            f"  noise_uv      {figures['noise_uv']:.2f}  (estimate)"]
+            f"  noise_uv      {figures['noise_uv']:.2f}  (estimate)",
+            "  noise by gain " + ", ".join(f"{figures[f'noise_gain{gain}_uv']:.1f} uV at {gain}" for gain in (1, 2, 4))
+            + "  (estimate)"]
     noise = record["noise_uv"]
     out.append(f"  noise parts   sampled kT/C {noise['sampled_ktc']:.1f} uV, OTA and switches in hold "
                f"{noise['ota_in_hold']:.1f} uV")

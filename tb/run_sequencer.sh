@@ -6,14 +6,25 @@ mkdir -p "$out"
 cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 root=$(dirname "$0")/..
 
+# Run one compiled bench and show its counts
+simulate() {
+    vvp -n "$out/$1.vvp" > "$out/$1.log"
+    awk -v run="$2" '
+        /^sequencer bench: [0-9]+ checks/ { checks = $3 }
+        /^failures = / { failures = $3 }
+        /^unknown_outputs = / { unknown = $3 }
+        END { printf "sequencer: %s gave %s failures and %s unknown outputs in %s checks\n", run, failures, unknown, checks }
+    ' "$out/$1.log"
+}
+
 echo "sequencer: RTL"
 iverilog -g2012 -o "$out/rtl.vvp" "$root/tb/sequencer_tb.sv" "$root/rtl/sequencer.sv"
-vvp -n "$out/rtl.vvp" > "$out/rtl.log"
+simulate rtl RTL
 
 echo "sequencer: synthesised netlist"
 iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$out/gates.vvp" "$root/tb/sequencer_tb.sv" \
     "$root/build/sequencer/sequencer.v" "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v"
-vvp -n "$out/gates.vvp" > "$out/gates.log"
+simulate gates netlist
 
 # Add up both runs and refuse a run that printed no result
 python3 - "$out/rtl.log" "$out/gates.log" <<'PY'

@@ -281,3 +281,80 @@ def test_step_phase_margin_needs_a_response():
     time = np.linspace(0, 1e-6, 1001)
     with pytest.raises(measure.MeasureError):
         measure.step_phase_margin(time, np.zeros_like(time), 100e-9)
+
+
+def gain_change_waves(old=4.0, new=1.0, change=9.9e-6, held_old=0.8, held_new=0.8):
+    """Holds of +0.2 V at the old gain, then +0.8 V at the new gain from the next rising edge."""
+    time = np.arange(0, 13.1e-6, 0.5e-9)
+    clock = square(time, 1e-6)
+    ready = np.where(time > 5e-6, VDD, 0.0)
+    vin = np.where(time < 10.5e-6, 0.2, 0.8)
+    code = {4.0: (0.0, 0.0), 2.0: (0.0, VDD), 1.0: (VDD, 0.0)}
+    gain1 = np.where(time < change, code[old][0], code[new][0])
+    gain0 = np.where(time < change, code[old][1], code[new][1])
+    applied = 11e-6
+    vdiff = np.zeros_like(time)
+    for start in np.arange(2e-6, 13e-6, PERIOD):
+        inside = (time >= start) & (time < start + PERIOD / 2)
+        vdiff[inside] = held_new if start > applied else held_old
+    return {
+        "time": time, "v(clk)": clock, "v(ready)": ready,
+        "v(outp)": 0.9 + vdiff / 2, "v(outn)": 0.9 - vdiff / 2,
+        "v(inp)": 0.9 + vin / 2, "v(inn)": 0.9 - vin / 2,
+        "v(gain1)": gain1, "v(gain0)": gain0,
+    }
+
+
+def test_gain_change_known_answer():
+    figures = measure.gain_change_figures(gain_change_waves(held_old=0.804, held_new=0.798), VDD)
+    assert figures["old_gain_error_pct"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["new_gain_error_pct"] == pytest.approx(0.25, abs=1e-6)
+    assert figures["gain_change_error_pct"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_gain_change_takes_the_worse_hold_in_both_orders():
+    first = measure.gain_change_figures(gain_change_waves(held_old=0.808, held_new=0.802), VDD)
+    second = measure.gain_change_figures(gain_change_waves(held_old=0.802, held_new=0.808), VDD)
+    assert first["gain_change_error_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert second["gain_change_error_pct"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_gain_change_catches_a_gain_applied_at_the_falling_edge():
+    # The hold that starts at 10 us already amplifies +0.2 V by one
+    waves = gain_change_waves()
+    late = (waves["time"] >= 10e-6) & (waves["time"] < 11e-6)
+    waves["v(outp)"][late] = 0.9 + 0.1
+    waves["v(outn)"][late] = 0.9 - 0.1
+    figures = measure.gain_change_figures(waves, VDD)
+    assert figures["old_gain_error_pct"] == pytest.approx(75.0, abs=1e-6)
+
+
+def test_gain_change_needs_a_change():
+    waves = gain_change_waves(new=4.0)
+    with pytest.raises(measure.MeasureError, match="never changes"):
+        measure.gain_change_figures(waves, VDD)
+
+
+def test_gain_code_of_each_pin_state():
+    waves = {"v(gain1)": np.array([0.0, 0.0, VDD, VDD]), "v(gain0)": np.array([0.0, VDD, 0.0, VDD])}
+    assert [measure.gain_code(waves, VDD, index) for index in range(4)] == [4.0, 2.0, 1.0, 1.0]
+
+
+def test_full_scale_of_each_gain():
+    assert measure.full_scale("4") == {"gain": 4.0, "step": 0.2}
+    assert measure.full_scale("2.0") == {"gain": 2.0, "step": 0.4}
+    assert measure.full_scale("1") == {"gain": 1.0, "step": 0.8}
+    for garbled in ("3", "four", ""):
+        with pytest.raises(measure.MeasureError):
+            measure.full_scale(garbled)
+
+
+def test_settle_figures_at_gain_one():
+    # The same held outputs read as gain 1 when the input was four times larger
+    waves = settle_waves(held_up=0.8, held_down=-0.8)
+    waves["v(inp)"] = 0.9 + 4 * (waves["v(inp)"] - 0.9)
+    waves["v(inn)"] = 0.9 + 4 * (waves["v(inn)"] - 0.9)
+    figures = measure.settle_figures(waves, VDD, **measure.full_scale("1"))
+    assert figures["gain_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    with pytest.raises(measure.MeasureError, match="sampled"):
+        measure.settle_figures(waves, VDD, **measure.full_scale("2"))

@@ -3,6 +3,7 @@
 import dataclasses
 import json
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -41,6 +42,46 @@ def test_noninverting_ota_is_refused():
     stage = dataclasses.replace(IDEAL, transfer=(0.0, 1.0))
     with pytest.raises(ValueError):
         model.settled_output(stage, 0.1)
+
+
+GROUPS = {"a": 0.25e-12, "b": 0.25e-12, "c": 0.5e-12}
+
+
+@pytest.mark.parametrize("gain", [1, 2, 4])
+def test_selected_groups_set_the_gain(gain):
+    cs, idle = bench.split(GROUPS, gain)
+    stage = dataclasses.replace(IDEAL, cs=cs, cs_idle=idle)
+    inputs = np.array([0.8, -0.3, 0.05]) / gain
+    assert cs + idle == pytest.approx(1e-12)
+    assert np.allclose(model.settled_output(stage, inputs), gain * inputs, rtol=0, atol=1e-15)
+
+
+@pytest.mark.parametrize("gain", [1, 2])
+def test_idle_groups_keep_the_loop_gain_error(gain):
+    # Every group stays on the summing node, so the output falls short by the same 5.6/1000 at every gain
+    transfer = (0.0, -1e-3)
+    stage = dataclasses.replace(IDEAL, cs=1e-12 * gain / 4, cs_idle=1e-12 * (1 - gain / 4), transfer=transfer)
+    full = dataclasses.replace(IDEAL, transfer=transfer)
+    expected = 0.8 / (1 + (1.4 / 0.25) * 1e-3)
+    assert model.settled_output(stage, 0.8 / gain) == pytest.approx(expected, rel=1e-12)
+    assert model.settled_output(full, 0.2) == pytest.approx(expected, rel=1e-12)
+
+
+def test_gains_select_nested_groups():
+    assert bench.split(GROUPS, 4) == pytest.approx((1e-12, 0.0))
+    assert bench.split(GROUPS, 2) == pytest.approx((0.5e-12, 0.5e-12))
+    assert bench.split(GROUPS, 1) == pytest.approx((0.25e-12, 0.75e-12))
+
+
+@pytest.mark.parametrize("text, gain", [(None, 4), ("", 4), ("4", 4), ("2", 2), ("1.0", 1)])
+def test_gain_is_read_from_signoff(text, gain):
+    assert bench.selected_gain(text) == gain
+
+
+@pytest.mark.parametrize("text", ["3", "8", "0", "-4", "four", "2x", "nan"])
+def test_garbled_gain_fails(text):
+    with pytest.raises(spice.SimulationError):
+        bench.selected_gain(text)
 
 
 def test_reset_memory_carries_the_previous_sample():
@@ -159,6 +200,23 @@ def test_sampling_noise_has_its_known_value():
     expected = math.sqrt(2 * 1.380649e-23 * 300.15 * 1.4e-12) / 1e-12
     assert model.sampling_noise(IDEAL) == pytest.approx(expected, rel=1e-9)
     assert 100e-6 < expected < 115e-6
+
+
+def test_sampling_noise_doubles_per_halving_of_the_gain():
+    # 2kT(1 pF + 0.25 pF + 0.17 pF)/Cs^2 at 27 C, with Cs of 1, 0.5 and 0.25 pF
+    stage = dataclasses.replace(IDEAL, cin=0.17e-12, ota_noise=30e-6)
+    found = bench.noise_by_gain(stage, GROUPS)
+    kelvin = 300.15
+    for gain, cs in ((4, 1e-12), (2, 0.5e-12), (1, 0.25e-12)):
+        ktc = math.sqrt(2 * 1.380649e-23 * kelvin * 1.42e-12) / cs
+        assert found[gain] == pytest.approx(math.hypot(ktc, 30e-6 * 4 / gain), rel=1e-9)
+    assert found[4] == pytest.approx(math.hypot(108.4e-6, 30e-6), rel=2e-3)
+    assert math.sqrt(found[1] ** 2 - 120e-6 ** 2) == pytest.approx(433.6e-6, rel=2e-3)
+
+
+def test_regrouping_must_keep_the_summing_node():
+    with pytest.raises(ValueError):
+        model.regrouped(IDEAL, 0.5e-12, 0.25e-12)
 
 
 def test_noise_adds_in_power():
@@ -424,6 +482,13 @@ def fake_ngspice(folder, monkeypatch, script):
     monkeypatch.setenv("PATH", f"{folder}:{Path('/usr/bin')}:{Path('/bin')}")
 
 
+@pytest.mark.parametrize("gain", [1, 2, 4])
+def test_holds_aim_at_the_same_outputs_at_every_gain(gain):
+    inputs = bench.inputs_for(bench.WHOLE_OUTPUTS, gain)
+    assert np.array(inputs) * gain == pytest.approx(bench.WHOLE_OUTPUTS)
+    assert max(abs(level) for level in inputs) == pytest.approx(0.8 / gain)
+
+
 def test_a_failing_simulator_fails_the_run(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "echo 'Doing analysis at TEMP = 27'\necho 'Error: singular matrix'\n")
     with pytest.raises(spice.SimulationError):
@@ -454,16 +519,21 @@ def test_bench_prints_no_figure_when_a_simulation_fails(tmp_path, monkeypatch, c
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     if not (bench.ROOT / "build" / "sequencer" / "sequencer.spice").is_file():
         pytest.skip("the sequencer netlist is not built (make netlists)")
-    assert bench.main() == 1
+    try:
+        assert bench.main() == 1
+    finally:
+        decks.use_network(flat=False)
     assert capsys.readouterr().out == ""
 
 
 def test_summary_keeps_figures_parameters_and_the_sine():
     stage = slow_dac_stage(1e-6)
     record = figures.coherent_sine(bench.SINE_COUNT, bench.SINE_CYCLES, 0.6)
-    summary = json.loads(json.dumps(bench.summary("ss_cold", stage, 0.07e-3, 99.3, 96.3e-6, record)))
-    assert summary["corner"] == "ss_cold"
-    assert summary["figures"] == pytest.approx({"agreement_mv": 0.07, "sfdr_db": 99.3, "noise_uv": 96.3})
+    found = {"agreement_mv": 0.07, "sfdr_db": 99.3, "noise_uv": 96.3}
+    summary = json.loads(json.dumps(bench.summary("ss_cold", 4, stage, GROUPS, found, record)))
+    assert summary["corner"] == "ss_cold" and summary["gain"] == 4
+    assert summary["figures"] == pytest.approx(found)
+    assert summary["parameters"]["group_c"] == {"value": 0.5e-12, "unit": "F"}
     assert summary["parameters"]["output_inductance"] == {"value": 1e-4, "unit": "H"}
     assert summary["parameters"]["switch_resistance_at_vcm"]["value"] == pytest.approx(1e6)
     assert summary["noise_uv"]["sampled_ktc"] == pytest.approx(model.sampling_noise(stage) * 1e6)
@@ -488,12 +558,17 @@ def test_fixture_without_a_switch_fails():
 
 NETWORK = """* network
 .subckt sc_network VDD VSS INP INN VCM vgp vgn OUTP OUTN q1 q1_b p1e p1e_b p2 p2_b
-xcs1 vgp bpp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcs2 vgp bpp sky130_fd_pr__cap_mim_m3_1
-+ w=11.03 l=11.03
-xcf vgp OUTP sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ one unit
-xcn vgn bpn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcsa_p1 vgp bap sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsb_p1 bbp vgp sky130_fd_pr__cap_mim_m3_1
++ w=5.44 l=5.44
+xcsb_p2 vgp bbp sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcsc_p1 vgp bcp sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 m=3
+xcf vgp OUTP sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ one unit
+xcn vgn ban sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcb bap VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends sc_network
+.subckt boundswing VDD VSS vgp vgn
+.ends
 .subckt half a g b
 xm1 a g b b sky130_fd_pr__nfet_01v8 w=15 l=1
 xm2 a b g b sky130_fd_pr__nfet_01v8 w=15 l=1
@@ -506,9 +581,57 @@ xstage VDD vgp VSS half
 
 def test_capacitors_and_input_devices_are_found():
     sampling, feedback = spice.capacitor_units(NETWORK)
-    assert sampling == [(11.03, 11.03)] * 2
-    assert feedback == [(11.03, 11.03)]
+    assert sampling == {"bap": [(5.44, 5.44)], "bbp": [(5.44, 5.44)] * 2, "bcp": [(5.44, 5.44)] * 3}
+    assert feedback == [(5.44, 5.44)]
     assert spice.gate_devices(NETWORK) == ["xota.xstage.xm1.msky130_fd_pr__nfet_01v8"]
+
+
+def test_sampling_units_are_grouped_by_bottom_plate():
+    sampling, _ = spice.capacitor_units(NETWORK)
+    assert {group: len(units) for group, units in bench.sampling_groups(sampling).items()} == {"a": 1, "b": 2, "c": 3}
+    swapped = NETWORK.replace("vgp bap", "vgp bcx").replace("vgp bcp", "vgp bap").replace("vgp bcx", "vgp bcp")
+    sampling, _ = spice.capacitor_units(swapped)
+    assert {group: len(units) for group, units in bench.sampling_groups(sampling).items()} == {"a": 3, "b": 2, "c": 1}
+    assert list(bench.sampling_groups({"ban": [1], "bbn": [2], "bcn": [3]}, side="n")) == ["a", "b", "c"]
+
+
+@pytest.mark.parametrize("cut, stray", [("xcsc_p1", None), ("xcsa_p1", None), (None, "bxp")])
+def test_missing_or_stray_group_fails(cut, stray):
+    netlist = "\n".join(line for line in NETWORK.splitlines() if cut is None or not line.startswith(cut))
+    if stray:
+        netlist = netlist.replace("vgp bbp sky130", f"vgp {stray} sky130")
+    sampling, _ = spice.capacitor_units(netlist)
+    with pytest.raises(spice.SimulationError):
+        bench.sampling_groups(sampling)
+
+
+def test_project_network_has_its_groups_and_tied_nets():
+    top = bench.ROOT / "ip" / "boundswing.spice"
+    if not (bench.ROOT / "build" / "sequencer" / "sequencer.spice").is_file():
+        pytest.skip("the sequencer netlist is not built (make netlists)")
+    cells = spice.inline(top)
+    sampling, feedback = spice.capacitor_units(cells)
+    grouped = bench.sampling_groups(sampling)
+    assert {group: len(units) for group, units in grouped.items()} == {"a": 4, "b": 4, "c": 8}
+    assert len(feedback) == 4
+    decks.use_network(flat=False)
+    assert decks.missing_nets(cells, spice.top_level(top), decks.WATCHED + decks.ENABLES) == []
+    assert len(decks.BOOSTED) == 6
+
+
+def test_boosted_gates_of_a_flat_network_are_found_by_their_net_names():
+    flat = (".subckt sc_network VDD VSS vgp\n"
+            + "".join(f"X{index} VDD xhd{group}_{side}_g VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                      for index, (group, side) in enumerate((g, s) for s in "pn" for g in "abc"))
+            + ".ends sc_network\n")
+    top = ".subckt boundswing VDD VSS\nxnetwork VDD VSS vgp sc_network\n.ends boundswing\n"
+    decks.use_network(flat=True)
+    try:
+        assert decks.missing_nets(flat, top, decks.BOOSTED) == []
+        assert decks.BOOSTED[0] == "xnetwork.xhda_p_g"
+    finally:
+        decks.use_network(flat=False)
+    assert decks.missing_nets(flat, top, decks.BOOSTED) == decks.BOOSTED
 
 
 def test_given_cells_are_not_defined_twice(tmp_path):
@@ -518,7 +641,14 @@ def test_given_cells_are_not_defined_twice(tmp_path):
     assert set(spice.subcircuits(rest)) == {"sc_network", "boundswing"}
 
 
-EXTRACTED = """
+PLAIN = """
+.subckt sc_network vgp vgn
+.ends
+.subckt boundswing vgp vgn
+.ends
+"""
+
+EXTRACTED = PLAIN + """
 .subckt ota VDD VSS vgp vgn OUTP OUTN
 C0 vgp OUTP 0.06f
 C1 OUTN vgp 0.02f
@@ -554,26 +684,120 @@ def test_missing_cell_has_no_capacitors():
 
 def test_wires_move_cf_by_the_net_coupling_and_add_to_cin():
     netlist = EXTRACTED.replace("C4 vgn OUTN 0.05f", "C4 vgn OUTN 0.06f\nC6 vgn OUTP 0.02f\nC7 vgn VSS 6f")
-    cf, cin = bench.with_wires(netlist, 250e-15, 140e-15)
+    cf, cin, groups = bench.with_wires(netlist, 250e-15, 140e-15, GROUPS)
     assert cf == pytest.approx(250.04e-15)
     assert cin == pytest.approx(146.04e-15)
+    assert groups == GROUPS
 
 
 def test_swapped_coupling_lowers_cf():
-    netlist = ".subckt ota vgp vgn OUTP OUTN\nC0 vgp OUTN 1f\nC1 vgn OUTP 1f\n.ends\n"
-    cf, cin = bench.with_wires(netlist, 250e-15, 140e-15)
+    netlist = PLAIN + ".subckt ota vgp vgn OUTP OUTN\nC0 vgp OUTN 1f\nC1 vgn OUTP 1f\n.ends\n"
+    cf, cin, _ = bench.with_wires(netlist, 250e-15, 140e-15, GROUPS)
     assert cf == pytest.approx(249e-15)
     assert cin == pytest.approx(142e-15)
 
 
-def test_schematic_keeps_cf_and_cin():
-    assert bench.with_wires(NETWORK, 250e-15, 140e-15) == (250e-15, 140e-15)
+def test_extracted_network_moves_its_groups():
+    # Each side couples 0.3 fF to its own group b plate and 0.1 fF to the other side's group c plate
+    network = """
+.subckt ota vgp vgn OUTP OUTN
+.ends
+.subckt boundswing vgp vgn
+cw_vgp vgp VSS 5f
+.ends
+.subckt sc_network vgp vgn OUTP OUTN bap bbp bcp ban bbn bcn
+C0 vgp bbp 0.3f
+C1 bbn vgn 0.3f
+C2 vgp bcn 0.1f
+C3 vgn bcp 0.1f
+C4 vgp OUTP 0.05f
+C5 vgn OUTN 0.05f
+C6 bbp VSS 8f
+.ends
+"""
+    cf, cin, groups = bench.with_wires(network, 250e-15, 140e-15, GROUPS)
+    assert cf == pytest.approx(250.05e-15)
+    assert groups["a"] == pytest.approx(250e-15)
+    assert groups["b"] == pytest.approx(250.3e-15)
+    assert groups["c"] == pytest.approx(499.9e-15)
+    assert cin == pytest.approx(145.2e-15)
+
+
+def test_schematic_wire_estimates_add_to_cin():
+    netlist = NETWORK.replace(".ends sc_network", "cw_vgp vgp VSS 10f\ncw_vgn vgn VSS 10f\n.ends sc_network")
+    cf, cin, groups = bench.with_wires(netlist, 250e-15, 140e-15, GROUPS)
+    assert (cf, cin) == pytest.approx((250e-15, 150e-15))
+    assert groups == GROUPS
+
+
+def test_missing_cell_fails_the_wires():
+    with pytest.raises(spice.SimulationError):
+        bench.with_wires(EXTRACTED.replace("boundswing", "other"), 250e-15, 140e-15, GROUPS)
 
 
 def test_whole_deck_tightens_its_tolerance_only_when_asked():
     holds = decks.hold_schedule((0.0, 0.2), bench.FIRST_HOLD)
-    plain = decks.whole_deck("header.spice", ["cells.spice"], "fixture.spice", holds, 9e-6)
-    tight = decks.whole_deck("header.spice", ["cells.spice"], "fixture.spice", holds, 9e-6, reltol=1e-4)
+    plain = decks.whole_deck("header.spice", ["cells.spice"], "xdut boundswing\n", holds, 9e-6)
+    tight = decks.whole_deck("header.spice", ["cells.spice"], "xdut boundswing\n", holds, 9e-6, reltol=1e-4)
     assert ".option reltol" not in plain
     assert ".option reltol=0.0001\n" in tight
-    assert tight.index('"cells.spice"') < tight.index(".option reltol") < tight.index('"fixture.spice"')
+    assert tight.index('"cells.spice"') < tight.index(".option reltol") < tight.index("xdut boundswing")
+
+
+FIXTURE_GAIN = "vdd VDD 0 {vdd}\n.param gain=4 gain_next=0 gain_at=1\nvgain1 g1 0 {gain_msb(gain)}\n"
+
+
+@pytest.mark.parametrize("gain", [1, 2, 4])
+def test_fixture_gain_is_set(gain):
+    text = decks.set_gain(FIXTURE_GAIN, gain)
+    assert f".param gain={gain} gain_next=0 gain_at=1\n" in text
+    assert "{gain_msb(gain)}" in text
+
+
+@pytest.mark.parametrize("fixture", ["vdd VDD 0 {vdd}\n", ".param gain_next=0\n",
+                                     FIXTURE_GAIN + ".param gain=2\n"])
+def test_fixture_without_one_gain_fails(fixture):
+    with pytest.raises(spice.SimulationError):
+        decks.set_gain(fixture, 2)
+
+
+def test_project_fixture_drives_its_gain_pins():
+    fixture = decks.set_gain(spice.inline(bench.ROOT / "benches" / "fixture.spice"), 1)
+    assert ".param gain=1 " in fixture
+    circuit = decks.block_circuit(".subckt boundswing VDD VSS\n.ends\n", fixture, static=True)
+    assert "venable_b enable_b_src 0 {gain > 1.5 ? vdd : 0}" in circuit
+    assert "venable_c enable_c_src 0 {gain > 3 ? vdd : 0}" in circuit
+    assert circuit.index(".param gain=1") > 0
+
+
+def test_drawn_cells_come_from_fresh_extractions(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "build" / "layout").mkdir(parents=True)
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    (tmp_path / "ip").mkdir()
+    config = tmp_path / "signoff" / "boundswing.toml"
+    config.write_text('[[cell]]\nname = "ota"\nlayout = "x.gds"\n[[cell]]\nname = "sc_network"\n'
+                      'layout = "y.gds"\n[[cell]]\nname = "sequencer"\nschematic = "z.spice"\n')
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    monkeypatch.setattr(bench, "CONFIG", config)
+    given = ".subckt ota a\n.ends ota\n"
+
+    # Refuse a missing extraction
+    with pytest.raises(spice.SimulationError, match="make pex"):
+        bench.drawn_extractions(given)
+
+    # Take one newer than its layout and schematic
+    layout = tmp_path / "build" / "layout" / "sc_network.gds"
+    layout.write_text("gds")
+    extracted = tmp_path / "build" / "extracted" / "sc_network.spice"
+    extracted.write_text(".subckt sc_network a\n.ends\n")
+    os.utime(layout, (1000, 1000))
+    os.utime(extracted, (2000, 2000))
+    assert bench.drawn_extractions(given) == [extracted]
+
+    # Refuse one older than its schematic
+    schematic = tmp_path / "ip" / "sc_network.spice"
+    schematic.write_text("* schematic\n")
+    os.utime(schematic, (3000, 3000))
+    with pytest.raises(spice.SimulationError, match="older"):
+        bench.drawn_extractions(given)

@@ -4,17 +4,20 @@ boundswing is the front end of the SAR converter in a wearable ECG and PPG chip 
 
 Each sample period has two phases. While CLK is high the input is sampled on Cs, the OTA inputs are held at VCM and each OTA stage has its outputs shorted together. While CLK is low the bottom plates of Cs go to VCM, Cf closes the loop, and the output settles to OUTP − OUTN = 4 (INP − INN). Common-mode feedback around each of the two OTA stages is switched-capacitor, so it draws no static current.
 
+The GAIN pins select a gain of 4, 2 or 1 with the same capacitors. Cs of each side is three groups of 62.5 fF MIM units (a of 4 units, b of 4, c of 8) beside a Cf of 4 units, and a group that the gain leaves out keeps its bottom plate at VCM, so the feedback factor and the settling are the same at every gain. With GAIN at 00 the stage is the specified one.
+
 ```
           INP,INN        VCM            CLK     PD
              |            |              |       |
         +----v------------v----+   +-----v-------v-----+   +-----------+
-        | sc_network           |<--| phase_gen         |<->| sequencer |--> READY
-        | Cs 4x0.25p, Cf 0.25p |   | pin buffers,      |   | (RTL on   |
-        | bootstrapped switches|   | non-overlap p1/p2 |   |  kit cells)|
+        | sc_network (drawn)   |<--| phase_gen         |<->| sequencer |--> READY
+        | Cs a+b+c 16x62.5f,   |   | pin buffers,      |   | (RTL on   |<-- GAIN[1:0]
+        | Cf 4x62.5f, groups   |   | non-overlap p1/p2,|   |  kit cells)|
+        | bootstrapped switches|   | q1 gated by group |   |           |
         +----+------------^----+   +---------+---------+   +-----------+
      vgp,vgn |            | OUTP,OUTN        | phases, preset, pd
         +----v------------+--------------------------------------+
-        | ota                                                     |
+        | ota (drawn)                                             |
         | ota_stage1 (telescopic) -> ota_stage2 (class AB, Miller)|
         | cmfb_sc on each stage's outputs                         |
         +----^----------------------------------------------------+
@@ -32,10 +35,11 @@ The datasheet, `doc/datasheet.rst`, is the user guide: pins, operating condition
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, one domain for analog and logic |
-| INP, INN | input | differential input, common mode VCM ± 50 mV, ±0.2 V differential for full scale |
+| INP, INN | input | differential input, common mode VCM ± 50 mV, full scale ±0.2, ±0.4 or ±0.8 V differential at gain 4, 2 or 1 |
 | VCM | input | 0.9 V common-mode reference, which only charges capacitors |
 | CLK | input | 500 kHz master clock, high for reset and sample, low for hold; hold it low while PD is asserted |
 | PD | input | power-down, active high; it must be asserted while VDD ramps, because the sequencer's flip-flops power up at random |
+| GAIN1, GAIN0 | input | gain select GAIN[1:0]: 00 gain 4, 01 gain 2, 10 and 11 gain 1; taken at each rising CLK edge, so a change applies from the sample phase that starts there; PD selects gain 4 |
 | READY | output | high once the forced reset after PD release has ended |
 | OUTP, OUTN | output | differential output, common mode 0.9 V, into 1 pF per side behind the SAR's switch; sample it from 20 ns after CLK falls to 10 ns before CLK rises |
 
@@ -50,17 +54,23 @@ After PD is released the sequencer holds the reset phase for two full sample per
 | ota_stage2 | `ip/ota_stage2.spice` | Class-AB common-source output on each side. Both output gates follow vo1 through level-shift capacitors refreshed during p1, and half of each output NMOS follows the second common-mode loop. Miller capacitor 0.8 pF with a 9.6 kΩ res_high_po nulling resistor, which puts the zero in the left half plane below the pole of the 1 pF DAC. |
 | cmfb_sc | `ip/cmfb_sc.spice` | Switched-capacitor common-mode feedback, C2 = 150 fF sensing, C1 = 75 fF refreshed against VCM and the reference, with the preset switches. |
 | ota | `ip/ota.spice`, `layout/ota.tcl` | Both stages, both common-mode loops and the level-shift and Miller capacitors. Each control node is two ports, a gate side and a sense side, which the top level joins, so the stability bench can break every loop on the OTA itself. It is the drawn core, and every bench simulates its C-only extraction. |
-| sc_network | `ip/sc_network.spice` | Cs of four 0.25 pF MIM units and Cf of one unit on each side. Bootstrapped input and bottom-plate switches, which hold their bottom plate until the boosted gate is up, so no device sees more than the supply. Top-plate reset by 48/48 µm TGs, wide enough that the top plates keep only a few ppm of the last sample at ss_cold. |
-| phase_gen | `ip/phase_gen.spice` | Pin buffers and a non-overlapping generator for p1, p1e, p2 and the CLK-following q1 and q2, with force and preset handling. |
-| sequencer | `rtl/sequencer.sv` | Counts rising CLK edges after PD release and drives force, preset and READY. Synthesised to sky130_fd_sc_hd and simulated from the kit's cell netlists. |
+| sc_network | `ip/sc_network.spice`, `layout/sc_network.tcl` | Cs of each side in groups a, b and c (4, 4 and 8 MIM units of 62.5 fF) and Cf of 4 units, each group with its own bootstrapped input and bottom-plate switch, 0.7 µm wide for each 0.25 pF. On the drawn cell, whose wiring shares the 150 fF bootstrap charge, the gate rises about 0.77 VDD above the input, so no gate stands more than 2.05 V above a channel terminal over the 0.45 to 1.35 V range of gain 1. A deselected group is tied to VCM by a TG of 8/8 µm for each 0.25 pF. Top-plate reset by 48/48 µm TGs, wide enough that the top plates keep only a few ppm of the last sample at ss_cold. It is drawn, and every bench simulates its C-only extraction. |
+| phase_gen | `ip/phase_gen.spice` | Pin buffers and a non-overlapping generator for p1, p1e, p2 and the CLK-following q1 and q2, with force and preset handling. q1 is gated with each group's enable into q1b and q1c, and the enables' complements drive the ties. |
+| sequencer | `rtl/sequencer.sv` | Counts rising CLK edges after PD release and drives force, preset and READY, and registers the group enables from GAIN at each rising CLK edge. Synthesised to sky130_fd_sc_hd and simulated from the kit's cell netlists. |
 
-## Drawn core
+## Drawn cells
 
 The OTA is drawn by one Magic script, `layout/ota.tcl`, which places the kit's device generators at fixed coordinates and wires them on hand-chosen channel tracks and metal3 trunks. The cell is 146.5 µm wide and 285.8 µm tall, mirror-symmetric about a vertical axis. From the top it holds the PMOS row (loads, cascodes, shorts, clamps, output PMOS), the stage-1 NMOS with the input quad in two rows (A B B A over B A A B, a dummy at each end), the stage-2 NMOS row, one tile for each common-mode loop with its switches and its C1 and C2 pairs, then Cbp, Cbn, Cc and the two nulling resistors. Each output runs between the bias lines vbp2 and vbn2, so both couple equally into their level-shifted gates.
 
 ![Drawn OTA core](doc/ota_layout.png)
 
 `signoff run signoff/ota.toml` checks it: zero errors in Magic's full rules and in the kit's KLayout deck, an LVS match, and the coupling rows on its C-only extraction. In `signoff/boundswing.toml` the OTA has its layout key, so every bench, the mismatch rows and the model simulate that extraction. The extraction puts 7.2 fF on each summing node and 0.02 fF of net coupling from the outputs to each (row limit 0.1 fF), 153 to 157 fF on each vo1 and 167 to 176 fF on each output. The last two are far above the first wire budgets of 30 fF and 40 fF, because about 55 fF of vo1 and 60 fF of each output are the shorts' own wiring and the MIM plates' edges. After review the budgets were restated as the extraction's load with a phase-margin line taken with the DAC fully attached (`doc/design_review.rst`), and every row that these nets move is judged on the extraction.
+
+The sampling network is drawn by `layout/sc_network.tcl` in the same way. The cell is 128.2 µm wide and 240.4 µm tall. Its 40 MIM units of 62.5 fF stand in four columns of ten (P N N P) inside a ring of 32 dummy units, each column reading f c a b c c b a c f from the bottom, so groups a, b and c and Cf of each side share the array's centre and the array is mirror-symmetric about the axis. The P and N columns face each other with their bottom-plate strips, so no top plate lies beside a bottom plate of the other side. A metal4 strap runs through each column over both edges of every unit and leaves on metal5 to the vgp and vgn buses above the array, and the bottom plates run on metal2 to buses below it. Both buses are centred on the axis, the risers to the two reset gates are mirrored, and a metal4 VSS shield between the two vgn columns stands in for the dummies that face the vgp columns, so each summing node sees the same load (118 fF) and the same coupling to every phase line. The twelve bootstrapped switches and the four ties sit in three rows under the array and the two top-plate reset gates above it, each P and N pair mirrored about the axis.
+
+![Drawn sampling network](doc/sc_network_layout.png)
+
+`signoff run signoff/sc_network.toml` checks it in the same way, with the switch resistances over 0.45 to 1.35 V on the drawn cell and the net coupling into each summing node on its extraction. Every unit of the array carries the same edge capacitance of about 3.2 fF to its bottom plate and its strap, which keeps the ratios, so the coupling rows count only what Cf carries beyond that share and what the other side's bottom plates add. The summing nodes see about 53 fF of the network besides their own units, most of it the fingers of the 48/48 µm reset gates. In `signoff/boundswing.toml` the sampling network has its layout key too. The model bench, which signoff gives only the OTA, reads the network's extraction from `build/extracted/sc_network.spice`, which `make pex` writes with `signoff extract`.
 
 ## Results
 
@@ -109,18 +119,18 @@ You need ngspice, Yosys, Icarus Verilog, Magic, netgen, KLayout and the SKY130 P
 | Command | What it does |
 |---|---|
 | `make typ` | synthesises the sequencer, runs the settle bench on the whole circuit at tt and prints the result table |
-| `make check` | builds everything, runs the unit tests and the sequencer bench, then `signoff run` on `signoff/ota.toml` and `signoff/boundswing.toml` |
+| `make check` | builds everything, runs the unit tests and the sequencer bench, then `signoff run` on `signoff/ota.toml`, `signoff/sc_network.toml` and `signoff/boundswing.toml` |
 
-`make model CORNER=ss_cold` runs the model bench at one corner (tt by default) and prints its figures and fitted parameters, and `make datasheet` makes one sign-off run of the rows of both configurations and draws the datasheet's tables and curves from it. `make corners CORNER=ss_cold` runs every bench at one corner (tt, ss_cold or ff_hot) and `make wake` runs the wake bench at all three. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and `doc/outside_ci.rst` records its figures.
+`make model CORNER=ss_cold` runs the model bench at one corner (tt by default) and gain 4 and prints its figures and fitted parameters (`signoff sim signoff/boundswing.toml model --corner tt --at gain=1` runs it at another gain), and `make datasheet` makes one sign-off run of the rows of the three configurations and draws the datasheet's tables and curves from it. `make corners CORNER=ss_cold` runs every bench at one corner (tt, ss_cold or ff_hot) and `make wake` runs the wake bench at all three. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and `doc/outside_ci.rst` records its figures.
 
-The drawn core has its own targets:
+The drawn cells have their own targets, each covering the OTA and the sampling network:
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the OTA with `layout/ota.tcl` into `build/layout/ota.gds` |
-| `make lvs` | runs both DRC decks and the LVS match of the drawn OTA through `signoff run signoff/ota.toml --only drc,lvs` |
-| `make pex` | writes the C-only extraction to `build/extracted/ota.spice` |
-| `make picture` | redraws `doc/ota_layout.png` from the GDS |
+| `make layout` | draws each cell with `layout/CELL.tcl` into `build/layout/CELL.gds` |
+| `make lvs` | runs both DRC decks and the LVS match of each drawn cell through `signoff run signoff/CELL.toml --only drc,lvs` |
+| `make pex` | writes each C-only extraction to `build/extracted/CELL.spice`, where the model bench reads the sampling network |
+| `make picture` | redraws `doc/ota_layout.png` and `doc/sc_network_layout.png` from the GDS |
 
 `signoff` is the project's sign-off. The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make check` prints at the end.
 
@@ -130,11 +140,11 @@ The drawn core has its own targets:
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit for each block, and the top level `boundswing.spice` |
 | `rtl/` | the sequencer in SystemVerilog |
-| `benches/` | ngspice decks, the bench fixture and the waveform measurements (`measure.py`) |
+| `benches/` | ngspice decks, the bench fixture, the waveform measurements (`measure.py`) and the capacitor figures of the drawn sampling network (`sc_capacitors.py`) |
 | `tb/` | the sequencer's self-checking testbench in Icarus |
-| `layout/` | the Magic script that draws the OTA core from the kit's device generators |
+| `layout/` | the Magic scripts that draw the OTA core and the sampling network from the kit's device generators, and their shared drawing procedures (`draw.tcl`) |
 | `model/` | the stage model, its bench and the distortion record |
-| `scripts/` | the sequencer's synthesis, its conversion to SPICE, the picture of the drawn core and the datasheet's tables and curves |
-| `signoff/` | the sign-off configurations of the whole stage and of the drawn OTA, the copy of the locked limits and the open items |
+| `scripts/` | the sequencer's synthesis, its conversion to SPICE, the pictures of the drawn cells and the datasheet's tables and curves |
+| `signoff/` | the sign-off configurations of the whole stage and of the two drawn cells, the copy of the locked limits and the open items |
 | `tests/` | unit tests of the measurements, planted faults under `tests/faults/` |
 | `doc/` | the datasheet with its curves, the design review, the design failures and the runs outside CI |
