@@ -292,7 +292,8 @@ Typical curves
 
 Every curve is drawn by ``scripts/datasheet_curves.py`` from the benches of
 the sign-off run, and each picture names its bench and corners in its footer.
-The OTA in every curve is the C-only extraction of its drawn core.
+The OTA and the sampling network in every curve are the C-only extractions
+of their layouts.
 
 .. figure:: settling.png
 
@@ -417,7 +418,7 @@ Each held output keeps a small part of the one before it. The reset phase
 shorts each OTA stage's outputs together and returns the summing nodes to
 VCM, but the outputs and the summing nodes are not quite at VCM when the top
 plates open. The model fits that residue as a fraction of the previous held
-output (the first row of the model table above): 12, 3.5 and 42 ppm at tt,
+output (the first row of the model table above): 15, 9.4 and 73 ppm at tt,
 ss_cold and ff_hot. The top-plate reset TGs are 48/48 µm because at 16/16 µm
 they passed 0.9 V near threshold at ss_cold and left about 150 ppm there.
 The gain error and settling rows include the residue, because their benches
@@ -430,8 +431,8 @@ leaves no memory of its own in the held output.
 What stays open
 ---------------
 
-Every row of the specification is met on the extracted OTA at the three
-sign-off corners and at the crossings of its ranges. The items below stay
+Every row of the specification is met with the OTA and the sampling network
+extracted at the three sign-off corners and at the crossings of its ranges. The items below stay
 open in ``signoff/pending``, and the runs outside CI give their figures.
 
 .. list-table::
@@ -441,16 +442,17 @@ open in ``signoff/pending``, and the runs outside CI give their figures.
    * - Item
      - What you should know
    * - Input noise at tt and ff_hot (stretch)
-     - The estimate misses 150 µV at tt by 1.5 µV and at ff_hot by 28.6 µV
-       (see the model table). With the specified 1 pF sampling and 0.25 pF
-       feedback capacitors the sampled kT/C alone is 126.5 µV at ff_hot.
+     - The estimate at gain 4 misses 150 µV at tt by 1.3 µV and at ff_hot by
+       29.2 µV (see the model table). With the specified 1 pF sampling and
+       0.25 pF feedback capacitors the sampled kT/C alone is 126.4 µV at
+       ff_hot.
        Three attempts were made on an earlier release and none is in this
        one. The best within the specified capacitors reached 166.1 µV at
        24 µA more supply current.
    * - Input offset at ss_cold (stretch)
      - Outside CI, 30 mismatch samples at ss_cold give 7.40 mV at 3σ (5 mV
        stretch), because the output short passes 0.9 V near threshold there
-       and Cf carries what it leaves into the hold. At tt CI reads 4.45 mV.
+       and Cf carries what it leaves into the hold. At tt CI reads 4.00 mV.
        A bootstrapped output short reached 5.27 mV in one attempt and is not
        in this release.
 

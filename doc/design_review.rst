@@ -80,7 +80,8 @@ by ``make check``.
      - Mismatch rows run at tt only from a preset state, and no planted fault
        targets a sampled row.
      - The CI run time recorded in the README. A sample takes 60 to 100 s,
-       over the 40 s budget, and the whole sign-off run 10 minutes on 8
+       over the 40 s budget. With the gain rows, 30 more samples at gain 1
+       and the drawn sampling network, ``make check`` takes 24 minutes on 8
        cores.
    * - Offset stretch row does not close at 15 µm²
      - 3.4 mV·µm on 15 µm² gives 5.0 mV at 3σ from the pair alone.

@@ -12,7 +12,7 @@ The GAIN pins select a gain of 4, 2 or 1 with the same capacitors. Cs of each si
         +----v------------v----+   +-----v-------v-----+   +-----------+
         | sc_network (drawn)   |<--| phase_gen         |<->| sequencer |--> READY
         | Cs a+b+c 16x62.5f,   |   | pin buffers,      |   | (RTL on   |<-- GAIN[1:0]
-        | Cf 4x62.5f, groups   |   | non-overlap p1/p2,|   |  kit cells)|
+        | Cf 4x62.5f, groups   |   | non-overlap p1/p2,|   | kit cells)|
         | bootstrapped switches|   | q1 gated by group |   |           |
         +----+------------^----+   +---------+---------+   +-----------+
      vgp,vgn |            | OUTP,OUTN        | phases, preset, pd
@@ -74,43 +74,55 @@ The sampling network is drawn by `layout/sc_network.tcl` in the same way. The ce
 
 ## Results
 
-Every figure below comes from the sign-off run that `make datasheet` made on this release's sources (`signoff run --only spec` on both configurations), the same run that the datasheet's tables name. CI repeats it on every landing. The items of `signoff/pending` remain open. In the whole-stage rows the OTA is the C-only extraction of its drawn core and the other blocks are schematics ("extracted OTA"). The block rows of bias_ref, sc_network and phase_gen are schematics. Model rows are marked as such, and the noise is an estimate.
+Every figure below comes from the sign-off run of `make check` on 2026-12-25, on the circuits, benches and configurations of this release (`signoff run` on the three configurations), the same run that the datasheet's tables name. CI repeats it on every landing. The items of `signoff/pending` remain open. In the whole-stage rows the OTA and the sampling network are the C-only extractions of their layouts and bias_ref, phase_gen and the sequencer are schematics ("extracted"). The block rows of bias_ref and phase_gen are schematics. Model rows are marked as such, and the noise is an estimate. Rows without a gain are at gain 4, the specified stage.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Swing for ±0.2 V in (function, function_typical) | 784 to 816 mV | 799.97 | 799.98 | 799.92 | extracted OTA |
-| Settling to 0.1% after a 1.6 Vpp step (settle_time) | ≤ 400 ns | 190.6 | 209.1 | 145.7 | extracted OTA |
-| Closed-loop gain error (gain_error) | ≤ 0.5 % | 0.0043 | 0.0031 | 0.0098 | extracted OTA |
-| Output common-mode error (output_cm) | ≤ 25 mV | 9.3 | 6.0 | 11.6 | extracted OTA |
-| Active supply current (active_current) | ≤ 170 µA | 100.6 | | | extracted OTA |
-| Power-down current (sleep_current) | ≤ 2 µA | | | 0.0053 | extracted OTA |
-| Wake from PD release (wake_time) | ≤ 10 µs | 7.19 | 7.22 | 7.15 | extracted OTA |
-| First hold after READY, common mode (wake_output_cm) | ≤ 25 mV | 7.3 | 4.3 | 8.8 | extracted OTA |
-| SFDR at 1.2 Vpp (sfdr) | ≥ 66 dB | 138.2 | 136.3 | 134.6 | model, extracted OTA |
-| Model against transistors (model_agreement) | ≤ 1.5 mV | 0.043 | 0.019 | 0.100 | model and extracted OTA |
-| Gain error, 30 mismatch samples (gain_error_mismatch) | ≤ 0.5 % | 0.060 worst | | | extracted OTA |
-| Output common mode, 30 mismatch samples (output_cm_mismatch) | ≤ 25 mV | 14.5 worst | | | extracted OTA |
-| OTA open-loop gain at the hold operating point (ota_gain) | ≥ 74 dB | 106.8 | 105.7 | 104.1 | extracted OTA |
-| Same, with the outputs near ±0.77 V (ota_gain_swing) | ≥ 74 dB | 106.5 | 105.4 | 103.8 | extracted OTA |
-| Differential phase margin (phase_margin) | ≥ 60° | 75.8 | 103.0 | 86.3 | extracted OTA |
-| Same, from a 1 mV step in hold (phase_margin_step) | ≥ 60° | 76.3 | 72.4 | 76.3 | extracted OTA |
-| First-stage common-mode margin (phase_margin_cm1) | ≥ 45° | 90.4 | 78.7 | 89.5 | extracted OTA |
-| Second-stage common-mode margin (phase_margin_cm2) | ≥ 45° | 119.9 | 104.3 | 119.1 | extracted OTA |
-| Stability deck operating point against its transient | ≤ 5 mV | 0.52 | 0.09 | 0.43 | extracted OTA |
-| Net coupling from the outputs to vgp and vgn (coupling_vgp, coupling_vgn) | ≤ 0.1 fF | 0.024 | 0.024 | 0.024 | extracted OTA alone |
-| Capacitance of vgp and vgn (summing_node_load) | ≤ 170 fF | 166.1 | 168.5 | 164.7 | extracted OTA alone |
+| Swing for ±0.2 V in (function, function_typical) | 784 to 816 mV | 799.84 | 799.86 | 799.74 | extracted |
+| Settling to 0.1% after a 1.6 Vpp step (settle_time) | ≤ 400 ns | 193.1 | 213.0 | 147.8 | extracted |
+| Closed-loop gain error (gain_error) | ≤ 0.5 % | 0.020 | 0.018 | 0.032 | extracted |
+| Output common-mode error (output_cm) | ≤ 25 mV | 9.2 | 6.1 | 11.3 | extracted |
+| Active supply current (active_current) | ≤ 170 µA | 102.9 | | | extracted |
+| Power-down current (sleep_current) | ≤ 2 µA | | | 0.0074 | extracted |
+| Wake from PD release (wake_time) | ≤ 10 µs | 7.20 | 7.23 | 7.15 | extracted |
+| First hold after READY, common mode (wake_output_cm) | ≤ 25 mV | 7.3 | 4.4 | 8.7 | extracted |
+| SFDR at 1.2 Vpp (sfdr) | ≥ 66 dB | 137.9 | 136.1 | 134.3 | model, extracted |
+| Model against transistors (model_agreement) | ≤ 1.5 mV | 0.025 | 0.009 | 0.148 | model and extracted |
+| Gain error, 30 mismatch samples (gain_error_mismatch) | ≤ 0.5 % | 0.080 worst | | | extracted |
+| Output common mode, 30 mismatch samples (output_cm_mismatch) | ≤ 25 mV | 20.8 worst | | | extracted |
+| Settling at gains 2 and 1 (settle_time_gain) | ≤ 400 ns | 192.8, 192.5 | 213.2, 213.4 | 147.4, 147.2 | extracted |
+| Gain error at gains 2 and 1 (gain_error_gain) | ≤ 0.5 % | 0.016, 0.011 | 0.014, 0.010 | 0.028, 0.022 | extracted |
+| Output common mode at gains 2 and 1 (output_cm_gain) | ≤ 25 mV | 9.2, 9.2 | 6.2, 6.3 | 11.1, 11.1 | extracted |
+| GAIN from 4 to 1 late in a sample phase, worse of the two holds (gain_change) | ≤ 0.5 % | 0.019 | 0.017 | 0.021 | extracted |
+| Gain error at gain 1, 30 mismatch samples (gain_error_mismatch_gain1) | ≤ 0.5 % | 0.142 worst | | | extracted |
+| Model against transistors at gains 2 and 1 (model_agreement_gain) | ≤ 1.5 mV | 0.025, 0.025 | 0.010, 0.010 | 0.137, 0.127 | model and extracted |
+| OTA open-loop gain at the hold operating point (ota_gain) | ≥ 74 dB | 106.8 | 105.7 | 104.0 | extracted |
+| Same, with the outputs near ±0.77 V (ota_gain_swing) | ≥ 74 dB | 106.5 | 105.3 | 103.7 | extracted |
+| Differential phase margin (phase_margin) | ≥ 60° | 78.0 | 98.7 | 85.3 | extracted |
+| Same, from a 1 mV step in hold (phase_margin_step) | ≥ 60° | 76.3 | 72.3 | 76.3 | extracted |
+| First-stage common-mode margin (phase_margin_cm1) | ≥ 45° | 90.3 | 80.6 | 89.6 | extracted |
+| Second-stage common-mode margin (phase_margin_cm2) | ≥ 45° | 119.2 | 105.9 | 119.1 | extracted |
+| Stability deck operating point against its transient | ≤ 5 mV | 4.11 | 1.53 | 1.64 | extracted |
+| Net coupling from the outputs to vgp and vgn, OTA alone (coupling_vgp, coupling_vgn) | ≤ 0.1 fF | 0.024 | 0.024 | 0.024 | extracted OTA alone |
+| Capacitance of vgp and vgn, OTA alone (summing_node_load) | ≤ 170 fF | 166.1 | 168.5 | 164.7 | extracted OTA alone |
+| Input and bottom-plate switch, group a, 0.45 to 1.35 V (input_switch_range, p2_switch_range) | ≤ 5 kΩ | 2.21, 2.21 | 3.07, 3.09 | 1.78, 1.79 | extracted network alone |
+| Net coupling into vgp and vgn outside the MIM units (network_coupling_vgp, network_coupling_vgn) | ≤ 0.1 fF | 0.074, 0.076 | | | extracted network alone |
+| Capacitor ratio error at gains 4, 2 and 1 (network_ratio_gain4 and on) | ≤ 0.05 % | 0.016, 0.015, 0.019 | | | extracted network alone |
 | Reference current after a slow ramp (startup_ramp) | ≥ 1 µA | 4.95 | 3.43 | 6.97 | schematic |
 | Reference start-up from PD release (startup_time, startup_time_plan) | ≤ 5 µs, ≤ 2 µs | 0.57 | 1.36 | 0.37 | schematic |
-| Bottom-plate and input switch resistance, 0.75 to 1.05 V | ≤ 5 kΩ | 0.49, 0.50 | 0.54, 0.55 | 0.46, 0.46 | schematic |
-| Largest drain-source and gate voltage in the bootstrap (bootstrap_vds, bootstrap_gate) | ≤ 2.05 V | 1.85, 1.82 | 1.66, 1.66 | 2.02, 2.00 | schematic |
+| Input and bottom-plate switch in the whole configuration (input_switch, p2_switch) | ≤ 5 kΩ | 2.21, 2.21 | 3.07, 3.09 | 1.78, 1.79 | extracted network |
+| Largest drain-source, gate and gate-to-channel voltage in the bootstrap (bootstrap_vds, bootstrap_gate, bootstrap_channel) | ≤ 2.05 V | 1.86, 1.86, 1.77 | 1.71, 1.71, 1.64 | 2.01, 2.01, 1.79 | extracted network |
 | CLK fall to p2 (hold_delay) | ≤ 15 ns | 7.1 | 9.9 | 5.6 | schematic |
-| DAC holds the previous sample (dac_previous) | −808 to −792 mV | −801.6 | −800.8 | −802.1 | extracted OTA |
+| q1c low to p2 high (gated_nonoverlap) | ≥ 1 ns | 2.84 | 3.87 | 2.34 | schematic |
+| DAC holds the previous sample (dac_previous) | −808 to −792 mV | −800.9 | −800.4 | −801.0 | extracted |
 | Sequencer bench failures and unknown outputs | 0 | 0, 0 | | | RTL and gate netlist in Icarus |
-| Flow violations, setup and hold slack with 5% derate | 0, ≥ 0 ns | 0, 799.2, 0.234 | | | stock flow, slow and fast Liberty |
-| Input-referred noise (stretch) | ≤ 150 µV | 151.5, missed | 107.1 | 178.6, missed | model estimate, extracted OTA |
-| Input offset at 3σ, 30 samples (stretch) | ≤ 5 mV | 4.45 | | | extracted OTA |
+| Flow violations, setup and hold slack with 5% derate | 0, ≥ 0 ns | 0, 799.1, 0.235 | | | stock flow, slow and fast Liberty |
+| Input-referred noise at gain 4 (stretch) | ≤ 150 µV | 151.3, missed | 106.5 | 179.2, missed | model estimate, extracted |
+| Input offset at 3σ, 30 samples (stretch) | ≤ 5 mV | 4.00 | | | extracted |
 
-`make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `doc/outside_ci.rst` records its figures.
+The noise estimate at gains 2 and 1 is 302.7 and 605.3 µV at tt, 213.1 and 426.1 µV at ss_cold and 358.3 and 716.6 µV at ff_hot. No limit applies to it.
+
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `doc/outside_ci.rst` records its figures. A whole `make check` took 24 minutes on 8 cores.
 
 ## Getting started
 

@@ -73,11 +73,11 @@ The sine is solved as a periodic record, so its first hold follows its last one 
 
 The bench also writes `model.json` into `$SIGNOFF_DIR`. It holds the corner, the gain, the six figures, every fitted parameter with its unit (the capacitance of each group among them), the two noise parts (input-referred µV), the reset memory (V/V of the previous held output) and the 4096 held outputs of the sine, for plots.
 
-The OTA in these runs is the C-only extraction of its drawn core, the other blocks are schematics. The bench adds every plain capacitor on the summing nodes in ota, sc_network and the top level: a drawn cell gives its extracted wires, a schematic its wire estimates. A coupling from an output to a summing node moves Cf, and one from a group's bottom plate moves that group, as they move the transistors. The rest adds to Cin.
+The OTA and the sampling network in these runs are the C-only extractions of their layouts, the other blocks are schematics. The bench adds every plain capacitor on the summing nodes in ota, sc_network and the top level: a drawn cell gives its extracted wires, a schematic its wire estimates. A coupling from an output to a summing node moves Cf, and one from a group's bottom plate moves that group, as they move the transistors. The rest adds to Cin.
 
 ## What the bench simulates
 
-signoff writes only the bench's own cell (ota) into `$SIGNOFF_NETLIST`. The bench takes every other cell under `ip/boundswing.spice` from the project's files, leaving out what signoff gives, and includes both after `$SIGNOFF_HEADER`. Each deck is written to `$SIGNOFF_DIR` and runs in its own ngspice process.
+signoff writes only the bench's own cell (ota) into `$SIGNOFF_NETLIST`. The other drawn cells, those with a layout key in `signoff/boundswing.toml`, come from the extractions that `make pex` writes with `signoff extract` into `build/extracted/`, and the bench stops when one is missing or older than its layout or its schematic. Every other cell under `ip/boundswing.spice` comes from the project's files. The bench includes all of them after `$SIGNOFF_HEADER`. Each deck is written to `$SIGNOFF_DIR` and runs in its own ngspice process.
 
 | Deck | Circuit | Gives |
 |---|---|---|
@@ -90,7 +90,7 @@ signoff writes only the bench's own cell (ota) into `$SIGNOFF_NETLIST`. The benc
 
 At DC the capacitor-held nodes of the hold state have no defined level, so the static decks tie them to their values from hold.sp. The summing nodes come from a servo that sets the differential output to the swept target. The level-shifted gates follow vo1 by the capacitive divider measured in hold.sp, and each common-mode control node follows its stage's output common mode, which closes both loops at DC. The ties are 1 GH inductors, so they open above a few hertz and the noise run sees the hold's own capacitors.
 
-The ties name the OTA's internal nodes gpp, gpn, gnp, gnn, vo1p and vo1n, which the drawn core labels on metal, the top-level control nodes vctl1 and vctl2, where boundswing.spice joins the OTA's gate-side and sense-side ports, and the bootstrapped gates of the six p2 switches of the sampling network (xhda_p.g to xhdc_n.g), which close in hold at every gain. The enable sources drive the top-level nets enable_b and enable_c. If one of these nets is renamed, or is not labelled in the layout, the bench stops before its first simulation and prints no figure.
+The ties name the OTA's internal nodes gpp, gpn, gnp, gnn, vo1p and vo1n, which the drawn core labels on metal, the top-level control nodes vctl1 and vctl2, where boundswing.spice joins the OTA's gate-side and sense-side ports, and the bootstrapped gates of the six p2 switches of the sampling network, which close in hold at every gain. The schematic names them xhda_p.g to xhdc_n.g and the flat extraction xhda_p_g to xhdc_n_g, and the bench takes the names that the network in the run has. The enable sources drive the top-level nets enable_b and enable_c. If one of these nets is renamed, or is not labelled in the layout, the bench stops before its first simulation and prints no figure.
 
 A run takes about 3 minutes at tt on one core, most of it in the two transients.
 
