@@ -30,6 +30,10 @@ def read_waveforms(path, needed):
         raise MeasureError(f"{path}: unparsed line ({error})") from None
     if data.ndim != 2 or data.shape[1] != len(names):
         raise MeasureError(f"{path}: rows do not match the header")
+
+    # Keep the last of two rows at one time
+    # ngspice can write a breakpoint twice, at the same time to every printed digit.
+    data = data[np.append(np.diff(data[:, 0]) != 0, True)]
     waves = {name.lower(): data[:, index] for index, name in enumerate(names)}
     missing = [name for name in needed if name not in waves]
     if missing:

@@ -22,22 +22,23 @@ vdac_off dac_off 0 pulse({vdd} 0 2.02u 2n 2n 0.968u 2u)
 set num_threads=1
 
 * save every net of sc_network
+* The inner nets of the switches carry the flat names of the drawn cell's extraction.
 save vdd inp inn vcm outp outn
 + xdut.vgp xdut.vgn xdut.q1 xdut.q1_b xdut.q1b xdut.q1b_b xdut.q1c xdut.q1c_b xdut.p1e xdut.p1e_b
 + xdut.p2 xdut.p2_b xdut.tieb xdut.tieb_b xdut.tiec xdut.tiec_b
 + xdut.xnetwork.bap xdut.xnetwork.bbp xdut.xnetwork.bcp xdut.xnetwork.ban xdut.xnetwork.bbn xdut.xnetwork.bcn
-+ xdut.xnetwork.xina_p.g xdut.xnetwork.xina_p.top xdut.xnetwork.xina_p.bot xdut.xnetwork.xina_p.mid xdut.xnetwork.xina_p.x xdut.xnetwork.xina_p.n1 xdut.xnetwork.xina_p.late
-+ xdut.xnetwork.xinb_p.g xdut.xnetwork.xinb_p.top xdut.xnetwork.xinb_p.bot xdut.xnetwork.xinb_p.mid xdut.xnetwork.xinb_p.x xdut.xnetwork.xinb_p.n1 xdut.xnetwork.xinb_p.late
-+ xdut.xnetwork.xinc_p.g xdut.xnetwork.xinc_p.top xdut.xnetwork.xinc_p.bot xdut.xnetwork.xinc_p.mid xdut.xnetwork.xinc_p.x xdut.xnetwork.xinc_p.n1 xdut.xnetwork.xinc_p.late
-+ xdut.xnetwork.xina_n.g xdut.xnetwork.xina_n.top xdut.xnetwork.xina_n.bot xdut.xnetwork.xina_n.mid xdut.xnetwork.xina_n.x xdut.xnetwork.xina_n.n1 xdut.xnetwork.xina_n.late
-+ xdut.xnetwork.xinb_n.g xdut.xnetwork.xinb_n.top xdut.xnetwork.xinb_n.bot xdut.xnetwork.xinb_n.mid xdut.xnetwork.xinb_n.x xdut.xnetwork.xinb_n.n1 xdut.xnetwork.xinb_n.late
-+ xdut.xnetwork.xinc_n.g xdut.xnetwork.xinc_n.top xdut.xnetwork.xinc_n.bot xdut.xnetwork.xinc_n.mid xdut.xnetwork.xinc_n.x xdut.xnetwork.xinc_n.n1 xdut.xnetwork.xinc_n.late
-+ xdut.xnetwork.xhda_p.g xdut.xnetwork.xhda_p.top xdut.xnetwork.xhda_p.bot xdut.xnetwork.xhda_p.mid xdut.xnetwork.xhda_p.x xdut.xnetwork.xhda_p.n1 xdut.xnetwork.xhda_p.late
-+ xdut.xnetwork.xhdb_p.g xdut.xnetwork.xhdb_p.top xdut.xnetwork.xhdb_p.bot xdut.xnetwork.xhdb_p.mid xdut.xnetwork.xhdb_p.x xdut.xnetwork.xhdb_p.n1 xdut.xnetwork.xhdb_p.late
-+ xdut.xnetwork.xhdc_p.g xdut.xnetwork.xhdc_p.top xdut.xnetwork.xhdc_p.bot xdut.xnetwork.xhdc_p.mid xdut.xnetwork.xhdc_p.x xdut.xnetwork.xhdc_p.n1 xdut.xnetwork.xhdc_p.late
-+ xdut.xnetwork.xhda_n.g xdut.xnetwork.xhda_n.top xdut.xnetwork.xhda_n.bot xdut.xnetwork.xhda_n.mid xdut.xnetwork.xhda_n.x xdut.xnetwork.xhda_n.n1 xdut.xnetwork.xhda_n.late
-+ xdut.xnetwork.xhdb_n.g xdut.xnetwork.xhdb_n.top xdut.xnetwork.xhdb_n.bot xdut.xnetwork.xhdb_n.mid xdut.xnetwork.xhdb_n.x xdut.xnetwork.xhdb_n.n1 xdut.xnetwork.xhdb_n.late
-+ xdut.xnetwork.xhdc_n.g xdut.xnetwork.xhdc_n.top xdut.xnetwork.xhdc_n.bot xdut.xnetwork.xhdc_n.mid xdut.xnetwork.xhdc_n.x xdut.xnetwork.xhdc_n.n1 xdut.xnetwork.xhdc_n.late
++ xdut.xnetwork.xina_p_g xdut.xnetwork.xina_p_top xdut.xnetwork.xina_p_bot xdut.xnetwork.xina_p_mid xdut.xnetwork.xina_p_x xdut.xnetwork.xina_p_n1 xdut.xnetwork.xina_p_late
++ xdut.xnetwork.xinb_p_g xdut.xnetwork.xinb_p_top xdut.xnetwork.xinb_p_bot xdut.xnetwork.xinb_p_mid xdut.xnetwork.xinb_p_x xdut.xnetwork.xinb_p_n1 xdut.xnetwork.xinb_p_late
++ xdut.xnetwork.xinc_p_g xdut.xnetwork.xinc_p_top xdut.xnetwork.xinc_p_bot xdut.xnetwork.xinc_p_mid xdut.xnetwork.xinc_p_x xdut.xnetwork.xinc_p_n1 xdut.xnetwork.xinc_p_late
++ xdut.xnetwork.xina_n_g xdut.xnetwork.xina_n_top xdut.xnetwork.xina_n_bot xdut.xnetwork.xina_n_mid xdut.xnetwork.xina_n_x xdut.xnetwork.xina_n_n1 xdut.xnetwork.xina_n_late
++ xdut.xnetwork.xinb_n_g xdut.xnetwork.xinb_n_top xdut.xnetwork.xinb_n_bot xdut.xnetwork.xinb_n_mid xdut.xnetwork.xinb_n_x xdut.xnetwork.xinb_n_n1 xdut.xnetwork.xinb_n_late
++ xdut.xnetwork.xinc_n_g xdut.xnetwork.xinc_n_top xdut.xnetwork.xinc_n_bot xdut.xnetwork.xinc_n_mid xdut.xnetwork.xinc_n_x xdut.xnetwork.xinc_n_n1 xdut.xnetwork.xinc_n_late
++ xdut.xnetwork.xhda_p_g xdut.xnetwork.xhda_p_top xdut.xnetwork.xhda_p_bot xdut.xnetwork.xhda_p_mid xdut.xnetwork.xhda_p_x xdut.xnetwork.xhda_p_n1 xdut.xnetwork.xhda_p_late
++ xdut.xnetwork.xhdb_p_g xdut.xnetwork.xhdb_p_top xdut.xnetwork.xhdb_p_bot xdut.xnetwork.xhdb_p_mid xdut.xnetwork.xhdb_p_x xdut.xnetwork.xhdb_p_n1 xdut.xnetwork.xhdb_p_late
++ xdut.xnetwork.xhdc_p_g xdut.xnetwork.xhdc_p_top xdut.xnetwork.xhdc_p_bot xdut.xnetwork.xhdc_p_mid xdut.xnetwork.xhdc_p_x xdut.xnetwork.xhdc_p_n1 xdut.xnetwork.xhdc_p_late
++ xdut.xnetwork.xhda_n_g xdut.xnetwork.xhda_n_top xdut.xnetwork.xhda_n_bot xdut.xnetwork.xhda_n_mid xdut.xnetwork.xhda_n_x xdut.xnetwork.xhda_n_n1 xdut.xnetwork.xhda_n_late
++ xdut.xnetwork.xhdb_n_g xdut.xnetwork.xhdb_n_top xdut.xnetwork.xhdb_n_bot xdut.xnetwork.xhdb_n_mid xdut.xnetwork.xhdb_n_x xdut.xnetwork.xhdb_n_n1 xdut.xnetwork.xhdb_n_late
++ xdut.xnetwork.xhdc_n_g xdut.xnetwork.xhdc_n_top xdut.xnetwork.xhdc_n_bot xdut.xnetwork.xhdc_n_mid xdut.xnetwork.xhdc_n_x xdut.xnetwork.xhdc_n_n1 xdut.xnetwork.xhdc_n_late
 
 echo "running full-scale holds of gain 1 at input common modes 0.95 and 0.85 V"
 tran 0.5n 17.1u 0 1n

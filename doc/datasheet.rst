@@ -450,11 +450,18 @@ open in ``signoff/pending``, and the runs outside CI give their figures.
        one. The best within the specified capacitors reached 166.1 µV at
        24 µA more supply current.
    * - Input offset at ss_cold (stretch)
-     - Outside CI, 30 mismatch samples at ss_cold give 7.40 mV at 3σ (5 mV
+     - Outside CI, 30 mismatch samples at ss_cold give 8.39 mV at 3σ (5 mV
        stretch), because the output short passes 0.9 V near threshold there
        and Cf carries what it leaves into the hold. At tt CI reads 4.00 mV.
        A bootstrapped output short reached 5.27 mV in one attempt and is not
        in this release.
+   * - Edge overshoot in the bootstrap delay chains
+     - On the drawn sampling network the falling edge of q1_b kicks the
+       delay node n1 of the group-a input switches about 0.12 V below VSS
+       for a fraction of a ns, so its inverters see 2.098 V at ff_hot (the
+       device-voltage record of the runs outside CI). The earlier release
+       recorded at most 2.05 V of edge overshoot on the schematic. No row
+       judges these devices, and the chains are unchanged in this release.
 
 The model's distortion is checked outside CI against 64-hold records on
 transistors at each corner. No harmonic stands 10 dB above the records'

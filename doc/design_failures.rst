@@ -530,3 +530,11 @@ Drawn sampling network
        coupled 0.12 fF more to p1e, whose edge then put unequal charge on the
        two summing nodes.
      - The summing-node routing is redrawn mirror-symmetric about the axis.
+   * - The switch bench and the device-voltage record found no inner switch
+       nets on the drawn cell
+     - Both named the nets inside the switches by their schematic paths
+       (xina_p.g). The switch bench built the names at run time, and the
+       record's save line was not mapped, so neither reached the flat
+       extraction (xina_p_g).
+     - The switch bench names each probed net literally once, as the
+       schematic does, and the record saves the extraction's flat names.

@@ -98,6 +98,11 @@ def read_table(path, needed):
         raise SimulationError(f"{path.name}: rows do not match the header")
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{path.name}: a value is not finite")
+    # Keep the last of two rows at one time
+    # ngspice can write a breakpoint twice, at the same time to every printed digit.
+    if "time" in names:
+        time = data[:, names.index("time")]
+        data = data[np.append(np.diff(time) != 0, True)]
     columns = {name: data[:, index] for index, name in enumerate(names)}
     if "time" in columns and np.any(np.diff(columns["time"]) <= 0):
         raise SimulationError(f"{path.name}: time does not increase")

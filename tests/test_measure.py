@@ -358,3 +358,18 @@ def test_settle_figures_at_gain_one():
     assert figures["gain_error_pct"] == pytest.approx(0.0, abs=1e-6)
     with pytest.raises(measure.MeasureError, match="sampled"):
         measure.settle_figures(waves, VDD, **measure.full_scale("2"))
+
+
+def test_repeated_time_keeps_the_last_row(tmp_path):
+    path = tmp_path / "waves.dat"
+    path.write_text("time v(a)\n0 0.0\n1e-9 0.5\n1e-9 0.6\n2e-9 1.0\n")
+    waves = measure.read_waveforms(path, ["v(a)"])
+    assert list(waves["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(waves["v(a)"]) == [0.0, 0.6, 1.0]
+
+
+def test_time_running_backwards_fails(tmp_path):
+    path = tmp_path / "waves.dat"
+    path.write_text("time v(a)\n0 0.0\n2e-9 0.5\n1e-9 0.6\n3e-9 1.0\n")
+    with pytest.raises(measure.MeasureError, match="not increasing"):
+        measure.read_waveforms(path, ["v(a)"])

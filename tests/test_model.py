@@ -449,6 +449,16 @@ def test_garbled_table_fails(tmp_path, text):
         spice.read_table(path, ["time", "v(outp)"])
 
 
+def test_table_keeps_the_last_row_of_a_repeated_time(tmp_path):
+    path = tmp_path / "record.dat"
+    path.write_text("time v(outp)\n0 0.9\n1e-9 0.91\n1e-9 0.915\n2e-9 0.92\n3e-9 0.93\n")
+    columns = spice.read_table(path, ["time", "v(outp)"])
+    assert columns["v(outp)"] == pytest.approx([0.9, 0.915, 0.92, 0.93])
+    path.write_text("time v(outp)\n0 0.9\n2e-9 0.91\n1e-9 0.915\n3e-9 0.93\n")
+    with pytest.raises(spice.SimulationError, match="does not increase"):
+        spice.read_table(path, ["time", "v(outp)"])
+
+
 def test_table_is_read_by_name(tmp_path):
     path = tmp_path / "hold.dat"
     path.write_text(" time v(OUTP)\n 0.0 0.9\n 1e-9 0.91\n 2e-9 0.92\n")
