@@ -455,18 +455,23 @@ open in ``signoff/pending``, and the runs outside CI give their figures.
        and Cf carries what it leaves into the hold. At tt CI reads 4.00 mV.
        A bootstrapped output short reached 5.27 mV in one attempt and is not
        in this release.
-   * - Edge overshoot in the bootstrap delay chains
+   * - Edge overshoot in the bootstrapped switches
      - On the drawn sampling network the falling edge of q1_b kicks the
        delay node n1 of the group-a input switches about 0.12 V below VSS
-       for a fraction of a ns, so its inverters see 2.098 V at ff_hot (the
-       device-voltage record of the runs outside CI). The earlier release
-       recorded at most 2.05 V of edge overshoot on the schematic. No row
-       judges these devices, and the chains are unchanged in this release.
+       for a fraction of a ns, so its inverters see 2.098 V at ff_hot, and
+       the edges of q1_b, p2 and p2_b put 2.05 to 2.07 V on several
+       bootstrap devices for under 0.3 ns (the device-voltage record of the
+       runs outside CI, whole circuit with the phases from phase_gen). The
+       earlier release recorded at most 2.05 V of edge overshoot on the
+       schematic. The switch bench, which drives the phases through 1 kΩ,
+       reads at most 2.033 V, and the switches are unchanged in this
+       release.
 
 The model's distortion is checked outside CI against 64-hold records on
 transistors at each corner. No harmonic stands 10 dB above the records'
-numerical floor, so they show an SFDR above about 111 dB, and the model
-(134.6 to 138.2 dB) agrees with that bound. Below that floor the model's
+numerical floor, so they show an SFDR above about 113 dB at tt and ff_hot,
+and the model (134.3 to 137.8 dB) agrees with that bound. The record at
+ss_cold of this release is given in the runs outside CI. Below that floor the model's
 spectrum has not been checked.
 
 Later work includes a chopped variant for the biopotential channel.

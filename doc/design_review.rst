@@ -195,11 +195,14 @@ goes wrong once the core is drawn, extracted and simulated again.
        devices.
      - minor
      - The bottom plate is held about 0.15 ns longer at turn-on and ``mid``
-       is loaded by a small MIM. No gate-source, gate-drain or drain-source
-       voltage exceeds the supply by more than the phase lines' own edge
-       overshoot (at most 2.05 V, under 1 ns). The boosted gate to the
-       substrate stays at 2.85 V, which the oxide does not see because the
-       device is on whenever its gate is boosted.
+       is loaded by a small MIM. On the schematic no gate-source, gate-drain
+       or drain-source voltage exceeded the supply by more than the phase
+       lines' own edge overshoot (at most 2.05 V, under 1 ns). On the drawn
+       sampling network of this release the edges of q1_b, p2 and p2_b reach
+       2.05 to 2.10 V on the delay-chain and bootstrap devices for under
+       0.3 ns at ff_hot, which is recorded and not mended. The boosted gate
+       to the substrate stays at 2.87 V, which the oxide does not see because
+       the device is on whenever its gate is boosted.
      - The rows bootstrap_vds and bootstrap_gate (2.05 V) of the switches
        bench at every corner, and the device-voltage deck of ``make
        crossings`` at ff_hot, recorded in the runs outside CI.

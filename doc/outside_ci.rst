@@ -51,13 +51,24 @@ whole.
      - high
 
 Every figure below comes from one ``make crossings`` run on this release's
-sources. The OTA is the C-only extraction of its drawn core and the other
-blocks are schematics. Limits are those of ``signoff/boundswing.toml`` and the
-specification's limits file that it includes. Rows that CI judges at one
-corner only (active supply current at tt, power-down current at ff_hot) are
-printed here without a verdict. In the tables the corners are abbreviated as
-ss_hot (ss_hot_rc_low), ff_1v62 (ff_hot_1v62_rc_high), ff_cold, ss_cold_rl
-(ss_cold_rc_low) and ff_rh (ff_hot_rc_high).
+sources, except those of the device voltages, whose step was rerun alone
+after its deck was mended (see that section). The OTA and the sampling
+network are the C-only extractions of their layouts, and bias_ref and
+phase_gen are schematics. A figure is at gain 4, the specified stage, unless
+its table gives a gain. The settle rows now include gains 2 and 1
+(settle_time_gain, gain_error_gain and output_cm_gain), which have a table of
+their own under the whole stage. Limits are those of
+``signoff/boundswing.toml`` and the specification's limits file that it
+includes. Rows that CI judges at one corner only (active supply current at
+tt, power-down current at ff_hot) are printed here without a verdict. In the
+tables the corners are abbreviated as ss_hot (ss_hot_rc_low), ff_1v62
+(ff_hot_1v62_rc_high), ff_cold, ss_cold_rl (ss_cold_rc_low) and ff_rh
+(ff_hot_rc_high).
+
+The run ended with ``crossings: missed or failed in device_voltages``. That
+step failed in its post script and printed no figure. Every other step met
+its rows, except the offset stretch row at ss_cold, which signoff reports as
+missed without failing the step.
 
 Block benches
 -------------
@@ -88,62 +99,73 @@ Block benches
      - 0.41
    * - switches.r_in_max_kohm
      - ≤ 5
-     - 0.81
-     - 0.58
-     - 0.32
-     - 0.56
-     - 0.45
+     - 4.84
+     - 2.48
+     - 1.26
+     - 3.90
+     - 1.66
    * - switches.r_p2_max_kohm
      - ≤ 5
-     - 0.80
-     - 0.57
-     - 0.31
-     - 0.55
-     - 0.45
-   * - switches.r_top_max_kohm
-     - no row
-     - 0.62
-     - 0.24
-     - 0.08
-     - 17.2
-     - 0.07
+     - 4.85
+     - 2.49
+     - 1.26
+     - 3.91
+     - 1.67
    * - switches.boot_vds_peak_v
      - ≤ 2.05
-     - 1.650
-     - 1.663
-     - 2.027
-     - 1.655
-     - 2.031
+     - 1.690
+     - 1.673
+     - 2.033
+     - 1.715
+     - 2.012
    * - switches.boot_vg_peak_v
      - ≤ 2.05
-     - 1.649
-     - 1.638
-     - 1.999
-     - 1.657
-     - 1.996
+     - 1.690
+     - 1.673
+     - 2.033
+     - 1.715
+     - 2.012
+   * - switches.boot_channel_peak_v
+     - ≤ 2.05
+     - 1.575
+     - 1.604
+     - 1.791
+     - 1.532
+     - 1.882
    * - phases.clk_fall_to_p2_ns
      - ≤ 15
      - 10.12
      - 8.07
-     - 4.84
-     - 9.93
+     - 4.85
+     - 9.94
      - 5.64
+   * - phases.nonoverlap_q1c_p2_ns
+     - ≥ 1
+     - 4.19
+     - 3.41
+     - 1.87
+     - 3.87
+     - 2.34
    * - phases.nonoverlap_q1_p2_ns
      - no row
      - 5.18
      - 4.12
      - 2.34
-     - 4.99
+     - 5.00
      - 2.84
 
-The top-plate reset gate reaches 49.7 kΩ at 0.95 V at ss_cold_rc_low, as at
-ss_cold, because both of its devices sit near threshold there. Its sizing
-allows 50 kΩ.
+The switch bench reads the input and bottom-plate switches of group a on the
+drawn cell over the input range of gain 1 (0.45 to 1.35 V). Both are
+slowest at ss_hot_rc_low, 4.84 and 4.85 kΩ at 1.35 V, which is within 3% of
+their row and 24% above ss_cold_rc_low at the same supply, so the slow corner
+at 85 °C sets the switches' margin. The bench no longer measures the top-plate
+reset gates. The bootstrap's peaks are largest at ff_cold (2.033 V), 17 mV
+below their row, and the gated q1c leads p2 by 1.87 ns there.
 
 Whole stage
 -----------
 
-.. list-table:: settle, wake and sleep (steps ``stage`` and ``sleep``)
+.. list-table:: settle, wake and sleep at gain 4 (steps ``stage`` and ``sleep``)
    :header-rows: 1
 
    * - Figure
@@ -155,101 +177,198 @@ Whole stage
      - ff_rh
    * - settle.settle_ns
      - ≤ 400
-     - 136.5
-     - 260.9
-     - 155.1
-     - 163.9
-     - 252.4
+     - 140.9
+     - 263.6
+     - 157.3
+     - 166.2
+     - 254.2
    * - settle.swing_mv
      - 784 to 816
-     - 799.93
-     - 799.94
-     - 799.95
-     - 799.97
-     - 799.95
+     - 799.76
+     - 799.81
+     - 799.78
+     - 799.82
+     - 799.82
    * - settle.gain_error_pct
      - ≤ 0.5
-     - 0.0091
-     - 0.0078
-     - 0.0064
-     - 0.0043
-     - 0.0067
+     - 0.0295
+     - 0.0240
+     - 0.0271
+     - 0.0228
+     - 0.0232
    * - settle.vocm_error_mv
      - ≤ 25
-     - 14.5
-     - 10.7
-     - 8.6
+     - 14.6
+     - 10.8
+     - 8.1
      - 8.9
-     - 7.8
+     - 7.6
    * - settle.idd_ua
      - ≤ 170 at tt
-     - 143.8
-     - 89.7
-     - 103.1
-     - 103.6
-     - 96.9
+     - 145.0
+     - 91.9
+     - 104.8
+     - 105.2
+     - 99.6
    * - settle.dac_previous_mv
      - −808 to −792
-     - −801.23
-     - −801.74
-     - −801.97
-     - −800.77
-     - −802.25
+     - −800.53
+     - −801.08
+     - −801.11
+     - −800.33
+     - −801.41
    * - wake.wake_us
      - ≤ 10
      - 7.14
-     - 7.26
+     - 7.27
      - 7.16
      - 7.13
-     - 7.25
+     - 7.26
    * - wake.first_vocm_error_mv
      - ≤ 25
-     - 12.7
-     - 9.4
-     - 5.6
+     - 12.9
+     - 9.6
+     - 5.2
      - 6.4
-     - 5.8
+     - 5.7
    * - sleep.ipd_ua
      - ≤ 2 at ff_hot
-     - 0.0012
-     - 0.0038
+     - 0.0015
+     - 0.0053
      -
      -
      -
 
-Every row is met. The supply current at ss_hot_rc_low (143.8 µA) is the
-largest of any corner, because the beta multiplier's current rises as its
-resistor falls. An earlier run of this step, with the output short at
-16 µm, gave a gain error of 0.24% at ss_cold_rc_low, which the 112 µm short
-removed (see the design failures).
+.. list-table:: settle at gains 2 and 1 (step ``stage``)
+   :header-rows: 1
+
+   * - Figure
+     - Gain
+     - Limit
+     - ss_hot
+     - ff_1v62
+     - ff_cold
+     - ss_cold_rl
+     - ff_rh
+   * - settle.settle_ns
+     - 2
+     - ≤ 400
+     - 140.4
+     - 263.2
+     - 157.2
+     - 166.2
+     - 253.8
+   * - settle.settle_ns
+     - 1
+     - ≤ 400
+     - 140.0
+     - 262.9
+     - 157.1
+     - 166.1
+     - 253.6
+   * - settle.gain_error_pct
+     - 2
+     - ≤ 0.5
+     - 0.0260
+     - 0.0219
+     - 0.0223
+     - 0.0181
+     - 0.0196
+   * - settle.gain_error_pct
+     - 1
+     - ≤ 0.5
+     - 0.0212
+     - 0.0187
+     - 0.0163
+     - 0.0121
+     - 0.0151
+   * - settle.vocm_error_mv
+     - 2
+     - ≤ 25
+     - 14.6
+     - 10.8
+     - 7.8
+     - 9.0
+     - 7.5
+   * - settle.vocm_error_mv
+     - 1
+     - ≤ 25
+     - 14.6
+     - 10.8
+     - 7.8
+     - 9.1
+     - 7.5
+
+Every row is met. The longest settling is 263.6 ns at ff_hot_1v62_rc_high.
+At gains 2 and 1 the settling stays within 1 ns of gain 4, because the
+deselected groups stay on the summing node and the feedback factor does not
+change. The supply current at ss_hot_rc_low (145.0 µA) is the largest of
+any corner, because the beta multiplier's current rises as its resistor
+falls. An earlier run of this step, with the output short at 16 µm, gave a
+gain error of 0.24% at ss_cold_rc_low, which the 112 µm short removed (see
+the design failures).
 
 Input common mode at ss_cold
 ----------------------------
 
 Step ``input_cm`` runs the settle bench at ss_cold with the input common mode
-50 mV either side of VCM.
+50 mV either side of VCM, at gain 4 and at the gains of the gain rows.
 
 .. list-table::
    :header-rows: 1
 
    * - Input common mode
+     - Gain
      - settle_ns
      - swing_mv
      - gain_error_pct
      - vocm_error_mv
      - idd_ua
    * - 0.85 V
-     - 209.5
-     - 799.99
-     - 0.0013
-     - 5.2
-     - 71.8
+     - 4
+     - 213.3
+     - 799.85
+     - 0.0188
+     - 4.9
+     - 73.3
    * - 0.95 V
-     - 210.2
-     - 799.97
-     - 0.0033
-     - 17.7
-     - 70.4
+     - 4
+     - 214.2
+     - 799.87
+     - 0.0169
+     - 17.4
+     - 71.8
+   * - 0.85 V
+     - 2
+     - 213.1
+     - 799.88
+     - 0.0149
+     - 1.8
+     - 72.6
+   * - 0.95 V
+     - 2
+     - 213.8
+     - 799.89
+     - 0.0137
+     - 11.3
+     - 71.9
+   * - 0.85 V
+     - 1
+     - 213.1
+     - 799.92
+     - 0.0101
+     - 4.0
+     - 72.1
+   * - 0.95 V
+     - 1
+     - 213.7
+     - 799.92
+     - 0.0095
+     - 8.8
+     - 71.7
+
+Every row is met. The output common mode is furthest from 0.9 V at an input
+common mode of 0.95 V and gain 4 (17.4 mV).
 
 OTA stability
 -------------
@@ -269,53 +388,58 @@ loop broken at the OTA's own ports.
      - ff_rh
    * - pm_dm_deg
      - ≥ 60
-     - 72.3
-     - 80.3
-     - 85.8
-     - 96.8
-     - 88.6
+     - 74.4
+     - 81.7
+     - 85.0
+     - 93.7
+     - 87.7
    * - pm_dm_step_deg
      - ≥ 60
-     - 73.0
      - 76.3
      - 76.3
-     - 72.6
+     - 76.3
+     - 72.5
      - 76.3
    * - pm_cm1_deg
      - ≥ 45
-     - 82.6
-     - 91.8
-     - 89.8
-     - 72.8
-     - 91.5
+     - 83.8
+     - 91.7
+     - 90.0
+     - 75.7
+     - 91.6
    * - pm_cm2_deg
      - ≥ 45
-     - 114.1
-     - 116.8
+     - 114.5
+     - 116.5
      - 122.6
-     - 101.0
+     - 103.6
      - 117.1
    * - op_error_mv
      - ≤ 5
-     - 0.57
-     - 0.23
-     - 0.13
-     - 0.73
-     - 1.66
+     - 1.32
+     - 0.47
+     - 1.69
+     - 2.17
+     - 4.60
 
-The differential margin is smallest at ss_hot_rc_low, 72.3°, 12.3° above its
-row. Every margin is taken with the SAR switch passing the whole DAC. With the
-first compensation (Cc 0.6 pF, Rz 3 kΩ) and that load it read 46.1° there
-and 48.0° at tt, which the present Cc of 0.8 pF and Rz of 9.6 kΩ mended (see
-the design failures). The 112 µm output short cost about 2.4° at tt with the
-first compensation.
+The differential margin is smallest at ss_hot_rc_low, 74.4°, 14.4° above its
+row, and the step's overshoot gives the smallest reading at ss_cold_rc_low
+(72.5°). The deck's operating point lies 4.60 mV from its transient at
+ff_hot_rc_high, within 0.4 mV of its row. Every margin is taken with the SAR
+switch passing the whole DAC. With the first compensation (Cc 0.6 pF,
+Rz 3 kΩ) and that load it read 46.1° at ss_hot_rc_low and 48.0° at tt, which
+the present Cc of 0.8 pF and Rz of 9.6 kΩ mended (see the design failures).
+The 112 µm output short cost about 2.4° at tt with the first compensation.
 
 Offset under mismatch at ss_cold
 --------------------------------
 
-Step ``offset_ss_cold`` runs the offset bench's 30 mismatch samples at ss_cold,
-with the seeds of the CI run at tt. The tt column comes from the ``make
-datasheet`` run that the README's results come from.
+Step ``offset_ss_cold`` runs the offset bench's 30 mismatch samples at ss_cold
+at gain 4, and another 30 at gain 1 for the row gain_error_mismatch_gain1,
+with the seeds of the CI run at tt. The tt column comes from the sign-off run
+of ``make check`` that the README's results come from. signoff takes the
+mean plus and minus three standard deviations of the samples and judges the
+upper of the two.
 
 .. list-table::
    :header-rows: 1
@@ -324,31 +448,43 @@ datasheet`` run that the README's results come from.
      - Row
      - tt
      - ss_cold
-   * - offset at 3σ
+   * - offset, mean ± 3σ
      - ≤ 5 mV (stretch)
-     - 4.45 mV
-     - 7.40 mV (samples from −4.80 to 3.78 mV)
+     - −3.47 to 4.00 mV
+     - −9.11 to 8.39 mV (samples from −5.72 to 4.31 mV, σ 2.92 mV)
    * - gain_error_pct, worst sample
      - ≤ 0.5
-     - 0.060
-     - 0.073
+     - 0.080
+     - 0.089
    * - vocm_error_mv, worst sample
      - ≤ 25
-     - 14.5
-     - 10.4
+     - 20.8
+     - 15.5
+   * - gain_error_pct at gain 1, worst sample
+     - ≤ 0.5
+     - 0.142
+     - 0.146
+   * - offset at gain 1
+     - no row
+     -
+     - samples from −22.9 to 17.3 mV, σ 11.7 mV
 
-The output common-mode row is met in every sample. Before the control-node
-preset gates were widened, one sample of 30 ended a hold 28.8 mV from 0.9 V,
+The gain-error and output common-mode rows are met in every sample. The
+offset stretch row is missed at ss_cold (8.39 mV, and 9.11 mV on the other
+side of the mean) and stays listed in ``signoff/pending``. At gain 1 the
+offset is referred to the input through a quarter of Cs, so it is four times
+as large as at gain 4. No row judges it. Before the control-node preset
+gates were widened, one sample of 30 ended a hold 28.8 mV from 0.9 V,
 because vctl2 had come only part of the way to its reference in the bench's
-200 ns preset (see the design failures). The offset stretch row is missed at
-ss_cold and stays listed in ``signoff/pending``. At ss_cold the offset
-follows the differential output that the output short leaves at the end of
-reset (a correlation of 0.88 over the samples of an earlier run, with a slope
-of 0.29 mV of offset per mV), because the short passes 0.9 V near threshold
-there and Cf carries that output into the hold. The extraction renumbers
-its devices whenever the drawn core changes, and the mismatch draws follow
-the netlist's order, so each run of this step draws a new set of 30 samples
-(6.43 mV and 8.39 mV at 3σ on two earlier layouts).
+200 ns preset (see the design failures). At ss_cold the offset follows the
+differential output that the output short leaves at the end of reset (a
+correlation of 0.88 over the samples of an earlier run, with a slope of
+0.29 mV of offset per mV), because the short passes 0.9 V near threshold
+there and Cf carries that output into the hold. The extraction renumbers its
+devices whenever a drawn cell changes, and the mismatch draws follow the
+netlist's order, so each run of this step draws a new set of 30 samples
+(6.43 mV and 8.39 mV at 3σ on two earlier layouts, and 7.40 mV in the
+previous release).
 
 An earlier run of this step, on the drawn core with a 16 µm output short and
 16 µm output clamps, gave an offset of 39.8 mV at 3σ and a worst common-mode
@@ -394,12 +530,27 @@ Device voltages in the switch network
 -------------------------------------
 
 signoff does not check the voltage across a device, so
-``benches/sc_device_voltages.sp`` runs the whole stage at ff_hot with
-full-scale steps at both ends of the input common-mode range and saves every
-net of sc_network. The post script ``benches/device_voltages.py`` prints the
-largest magnitude over the run between every pair of terminals of every
-device into ``device_voltages.txt`` beside the run (step
+``benches/sc_device_voltages.sp`` runs the whole stage at ff_hot at gain 1,
+with full-scale steps that take each input to 0.45 and 1.35 V, and saves
+every net of sc_network. The post script ``benches/device_voltages.py``
+prints the largest magnitude over the run between every pair of terminals of
+every device into ``device_voltages.txt`` beside the run (step
 ``device_voltages``).
+
+In the ``make crossings`` run this step failed. The deck saved the inner
+nets of the switches under their schematic names (``xina_p.g``), which the
+flat extraction of the drawn cell does not have (``xina_p_g``), so the post
+script found no such net and printed no figure. The deck now saves the flat
+names, and the step alone was rerun afterwards with
+
+.. code-block:: text
+
+   signoff sim benches/crossings.toml device_voltages --corner ff_hot --out build/crossings/device_voltages
+
+Every figure in this section comes from that rerun
+(``build/crossings/device_voltages/spec/device_voltages/ff_hot/post.log``).
+The extraction numbers its devices, so they are named here by their place in
+the switch's schematic.
 
 .. list-table:: Largest voltage between terminals at ff_hot
    :header-rows: 1
@@ -408,31 +559,73 @@ device into ``device_voltages.txt`` beside the run (step
      - Largest
      - Devices
    * - gate to channel (gate-source, gate-drain)
-     - 2.049 V
-     - pass and track of the hold switches, for under 1 ns at an edge
+     - 2.098 V
+     - d2p of the group-a input switches, at 3.0047 µs
    * - drain to source
-     - 2.049 V
-     - start and track of the hold switches, for under 1 ns at an edge
+     - 2.098 V
+     - d1p of the group-a input switches, at 3.0047 µs
    * - gate to body
-     - 2.853 V
-     - sw, in, hold and track of the input switches, while they are on
+     - 2.873 V
+     - sw, in, track and hold of the group-a input switches, while they are on
    * - drain to body
-     - 2.853 V
-     - prot of the input switches, a reverse-biased junction
+     - 2.873 V
+     - prot of the group-a input switches, a reverse-biased junction
    * - across a MIM
-     - 2.022 V
-     -
+     - 2.057 V
+     - cn1 of the group-a input switches
 
-No gate-source, gate-drain or drain-source voltage exceeds the supply by more
-than the phase lines' own edge overshoot (q1_b reaches 2.046 V and q1
-−0.042 V, each for well under 1 ns). Before the change described in the design
-failures, ``off`` saw 2.22 V from drain to source, ``start`` 2.06 V from gate
-to source, and ``dis`` 2.09 V from drain to source.
+The largest gate-to-channel and drain-source voltage, 2.098 V at
+3.0047 µs, lies across the delay chain of the group-a input switches (d1p,
+d1n, d2p and d2n on the nets ``xina_p_n1`` and ``xina_n_n1``, which q1_b
+drives). When q1_b falls, n1 is kicked about 0.12 V below VSS for a fraction
+of a ns (about 0.2 ns) before it rises. This exceeds the 2.05 V that the
+previous release recorded for edge overshoot. It was seen and not fixed in
+this release, and no CI row judges these devices, because the rows
+bootstrap_vds and bootstrap_gate cover only g, top, bot, mid and x of the
+switch.
 
-A boosted gate stands 2.86 V above the substrate, but the device is on
+Other devices also exceed 2.05 V in this run, each for under 0.3 ns at an
+edge:
+
+.. list-table:: Gate-to-channel and drain-source voltages above 2.05 V at ff_hot
+   :header-rows: 1
+
+   * - Devices
+     - Largest
+     - Edge
+   * - d1p of the six hold switches
+     - 2.068 V
+     - p2 falling, p2_b kicked to −0.088 V before it rises
+   * - chg and pass of the group-a input switches
+     - 2.060 V
+     - q1_b falling
+   * - bot, dis and d1n of the six hold switches
+     - 2.059 V
+     - p2 rising, p2_b kicked to 2.059 V before it falls
+   * - d1n of the group-a input switches
+     - 2.057 V
+     - q1_b rising, n1 kicked to 2.057 V
+   * - off of the six hold switches
+     - 2.057 V
+     - p2 rising
+   * - prot and hold of the group-a input switches
+     - 2.052 V
+     - q1_b falling
+
+chg, pass, prot, hold and off sit on g, top, mid and x, which the rows
+bootstrap_vds and bootstrap_gate judge on the switch bench. That bench drives
+its phases through 1 kΩ and reads at most 2.033 V there (ff_cold), while in
+the whole stage phase_gen drives the drawn network's phase lines, whose
+edges overshoot further. p2_b swings from −0.088 to 2.059 V, q1_b reaches
+2.038 V and q1 −0.039 V, each for under 0.3 ns. Before the change described
+in the design failures, ``off`` saw 2.22 V from drain to source, ``start``
+2.06 V from gate to source, and ``dis`` 2.09 V from drain to source.
+
+A boosted gate stands 2.87 V above the substrate, but the device is on
 whenever its gate is boosted, so the oxide sees the gate-to-channel voltage
-(at most 1.8 V) and the rest lies across the depletion layer. The drain of
-``prot`` reaches 2.86 V over the substrate as a reverse-biased junction. The
+(about 1.6 V once settled, 1.88 V at most at an edge) and the rest lies
+across the depletion layer. The drain of
+``prot`` reaches 2.87 V over the substrate as a reverse-biased junction. The
 kit on this machine ships models only. The SkyWater SKY130 PDK documentation
 (Device Details, "1.8V NMOS FET" and "1.8V PMOS FET") gives the models'
 range as VDS and VGS from 0 to 1.95 V, which the specification's own 1.98 V
@@ -543,11 +736,12 @@ attempt 3's 166.1 µV.
 
 The attempts were measured against the release of commit 21babcf. Since
 then the benches' SAR switch passes the whole DAC and the OTA's whole noise
-band, Cc is 0.8 pF with Rz 9.6 kΩ, and the top-plate reset TGs are 48/48 µm.
-The estimate of this release is 151.5, 107.1 and 178.6 µV at tt, ss_cold and
-ff_hot (hold part 106.6, 60.1 and 126.1 µV), from the ``make datasheet`` run
-that the README's results come from, so the row is now missed at tt by
-1.5 µV as well.
+band, Cc is 0.8 pF with Rz 9.6 kΩ, the top-plate reset TGs are 48/48 µm, and
+the sampling network is drawn and simulated from its extraction. The
+estimate of this release at gain 4 is 151.3, 106.5 and 179.2 µV at tt,
+ss_cold and ff_hot (hold part 107.3, 61.0 and 126.9 µV), from the sign-off
+run of ``make check`` that the README's results come from, so the row is now
+missed at tt by 1.3 µV as well.
 
 Distortion record
 -----------------
@@ -559,8 +753,8 @@ discarded) and the model on the same levels, as the bench ``record`` of
 ``benches/crossings.toml``. The record runs at reltol = 1e-4, because at the
 default tolerance its numerical floor lies near −107 to −113 dB. Each record
 below comes from one ``signoff sim benches/crossings.toml record --corner
-tt,ss_cold,ff_hot -j 3`` run on this release's sources, with the extracted
-OTA and the 16/32 µm SAR switch.
+tt,ss_cold,ff_hot -j 3`` run on this release's sources at gain 4, with the
+OTA and the sampling network extracted and the 16/32 µm SAR switch.
 
 .. list-table:: 64-hold records (dB from the fundamental)
    :header-rows: 1
@@ -572,32 +766,39 @@ OTA and the 16/32 µm SAR switch.
      - HD3, model
      - SFDR, model
    * - tt
-     - −116.8
-     - 112.7
-     - −112.7
-     - −138.2
-     - 138.2
+     - −116.9
+     - 113.0
+     - −113.0
+     - −137.8
+     - 137.8
    * - ss_cold
-     - −111.1
-     - 111.1
-     - −113.2
-     - −136.3
-     - 136.3
+     - failed
+     - failed
+     - failed
+     - failed
+     - failed
    * - ff_hot
-     - −117.3
-     - 112.9
-     - −112.9
-     - −134.6
-     - 134.6
+     - −118.0
+     - 113.0
+     - −113.0
+     - −134.3
+     - 134.3
+
+The record at ss_cold failed and gave no figure. Its transient ran to the
+end, but ``model/record.py`` stopped with ``record.dat: time does not
+increase``, because two successive points at 134.002 µs, at the end of a CLK
+edge, print the same time (1.3400200000e-04) in that file.
+This release therefore has no record at ss_cold, and the model's distortion
+there is not checked against the transistors.
 
 The floor is the largest bin that is neither the fundamental nor harmonics 2
 to 5. In a simulated record it is numerical, and it adds to every bin, so a
 harmonic counts as resolved only where it stands at least 10 dB above the
 floor, which keeps the floor's share within +2.4 and −3.3 dB. No harmonic is
-resolved at any corner: at tt and ff_hot the third harmonic lies below the
-floor, and at ss_cold it stands 2.1 dB above it. The records therefore show
-that the SFDR is above about 111 dB at every corner, and the model agrees
-with that bound. Both are far above the SFDR row of 66 dB.
+resolved at tt or ff_hot, where the third harmonic lies 3.9 and 5.1 dB below
+the floor. The records therefore show that the SFDR is above about 113 dB at
+both corners, and the model agrees with that bound. Both are far above the
+SFDR row of 66 dB.
 
 With the first top-plate reset TGs (16/16 µm) the same record at ss_cold
 gave a third harmonic of −105.1 dB, 7.5 dB above a floor of −112.6 dB, where
