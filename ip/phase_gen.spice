@@ -114,8 +114,8 @@ xprbd pre_p pre_b VDD VSS phase_gen_inv wn=1 wp=2.5
 
 * gate q1 with the group enables
 * The enables change only at a rising CLK edge, a few ns before q1 rises, so a gated q1 is
-* never cut short. The NOR of q1_b and the inverted enable keeps the edge of q1 and adds one
-* driver stage, which delays the opening of groups b and c past that of group a.
+* never cut short. The NOR of q1_b and the inverted enable adds one gate to both edges of q1b
+* and q1c, so q1c falls about 1 ns after q1 and still well ahead of p2.
 xtb enable_b tieb VDD VSS phase_gen_inv wn=0.5 wp=1.25
 xtbd tieb tieb_b VDD VSS phase_gen_inv wn=0.5 wp=1.25
 xtc enable_c tiec VDD VSS phase_gen_inv wn=0.5 wp=1.25

@@ -2,9 +2,9 @@
 
 * switch with a bootstrapped gate
 * The gate of sw rises to the voltage on a plus the charge of cb, so Vgs stays near 0.77 VDD over
-* the input range on the drawn cell. Once settled, every device keeps its terminals within VDD of each other, except
-* the gate of sw to the substrate, which rises above VDD as in any bootstrapped switch. The two PMOS
-* whose drain rises above VDD sit in a well tied to top.
+* the input range on the drawn cell. Once settled, every device keeps its terminals within VDD of
+* each other, except the gate of sw to the substrate, which rises above VDD as in any bootstrapped
+* switch. The two PMOS whose drain rises above VDD sit in a well tied to top.
 .subckt sc_network_bootsw vdd vss a b on on_b wsw=0.7
 
 * pass the signal
