@@ -469,9 +469,8 @@ open in ``signoff/pending``, and the runs outside CI give their figures.
 
 The model's distortion is checked outside CI against 64-hold records on
 transistors at each corner. No harmonic stands 10 dB above the records'
-numerical floor, so they show an SFDR above about 113 dB at tt and ff_hot,
-and the model (134.3 to 137.8 dB) agrees with that bound. The record at
-ss_cold of this release is given in the runs outside CI. Below that floor the model's
+numerical floor, so they show an SFDR above about 111 dB, and the model
+(134.3 to 137.8 dB) agrees with that bound. Below that floor the model's
 spectrum has not been checked.
 
 Later work includes a chopped variant for the biopotential channel.

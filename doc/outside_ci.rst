@@ -772,11 +772,11 @@ OTA and the sampling network extracted and the 16/32 µm SAR switch.
      - −137.8
      - 137.8
    * - ss_cold
-     - failed
-     - failed
-     - failed
-     - failed
-     - failed
+     - −111.0
+     - 111.0
+     - −113.0
+     - −136.1
+     - 136.1
    * - ff_hot
      - −118.0
      - 113.0
@@ -784,20 +784,22 @@ OTA and the sampling network extracted and the 16/32 µm SAR switch.
      - −134.3
      - 134.3
 
-The record at ss_cold failed and gave no figure. Its transient ran to the
-end, but ``model/record.py`` stopped with ``record.dat: time does not
-increase``, because two successive points at 134.002 µs, at the end of a CLK
-edge, print the same time (1.3400200000e-04) in that file.
-This release therefore has no record at ss_cold, and the model's distortion
-there is not checked against the transistors.
+The record at ss_cold failed in that run. Its transient ran to the end, but
+``model/record.py`` stopped with ``record.dat: time does not increase``,
+because ngspice wrote two points at 134.002 µs, at the end of a CLK edge,
+with the same time (1.3400200000e-04). The waveform readers now keep the
+last of two rows at one time, and the ss_cold row above comes from
+``signoff sim benches/crossings.toml record --corner ss_cold`` run alone
+after that change.
 
 The floor is the largest bin that is neither the fundamental nor harmonics 2
 to 5. In a simulated record it is numerical, and it adds to every bin, so a
 harmonic counts as resolved only where it stands at least 10 dB above the
 floor, which keeps the floor's share within +2.4 and −3.3 dB. No harmonic is
-resolved at tt or ff_hot, where the third harmonic lies 3.9 and 5.1 dB below
-the floor. The records therefore show that the SFDR is above about 113 dB at
-both corners, and the model agrees with that bound. Both are far above the
+resolved at any corner. The third harmonic lies 3.9 and 5.1 dB below the
+floor at tt and ff_hot and 2.0 dB above it at ss_cold. The records therefore
+show that the SFDR is above about 111 dB at every corner, and the model
+agrees with that bound. Both are far above the
 SFDR row of 66 dB.
 
 With the first top-plate reset TGs (16/16 µm) the same record at ss_cold

@@ -110,15 +110,15 @@ signoff sim benches/crossings.toml record --corner ss_cold
 
 A harmonic is resolved only where it stands well above floor_db. The record runs at reltol = 1e-4, because at the default tolerance its numerical floor lies near −107 to −113 dB. A record takes 35 to 50 minutes on one core and writes the inputs and both held outputs to `record.txt`.
 
-The records of this release (one `signoff sim benches/crossings.toml record --corner tt,ss_cold,ff_hot -j 3` run at gain 4, OTA and sampling network extracted, 16/32 µm SAR switch, 48/48 µm top-plate reset TGs). The record at ss_cold failed and has no figures: its transient ran to the end, but `model/record.py` stopped with `record.dat: time does not increase`, because two successive points at 134.002 µs print the same time in that file.
+The records of this release (one `signoff sim benches/crossings.toml record --corner tt,ss_cold,ff_hot -j 3` run at gain 4, OTA and sampling network extracted, 16/32 µm SAR switch, 48/48 µm top-plate reset TGs). The record at ss_cold failed in that run because ngspice wrote two points at one time, which the reader then refused. The readers now keep the last of such rows, and the ss_cold row comes from the record run alone after that change.
 
 | Corner | hd3_db | sfdr_db | floor_db | model_hd3_db | model_sfdr_db |
 |---|---|---|---|---|---|
 | tt | −116.9 | 113.0 | −113.0 | −137.8 | 137.8 |
-| ss_cold | failed | failed | failed | failed | failed |
+| ss_cold | −111.0 | 111.0 | −113.0 | −136.1 | 136.1 |
 | ff_hot | −118.0 | 113.0 | −113.0 | −134.3 | 134.3 |
 
-The floor is numerical and adds to every bin, so a harmonic counts as resolved only 10 dB or more above it. None is resolved at tt and ff_hot: the records show an SFDR above about 113 dB there, and the model agrees with that bound. With the first 16/16 µm top-plate TGs the record at ss_cold showed a third harmonic of −105.1 dB, 7.5 dB above its floor, that the model did not carry. With the benches' first 1/2 µm SAR switch, at the default tolerance, the DAC term put the model's third harmonic there at −97.9 dB against −101.9 dB on transistors. The runs outside CI (Distortion record) give both searches.
+The floor is numerical and adds to every bin, so a harmonic counts as resolved only 10 dB or more above it. None is resolved here: the records show an SFDR above about 111 dB at every corner, and the model agrees with that bound. With the first 16/16 µm top-plate TGs the record at ss_cold showed a third harmonic of −105.1 dB, 7.5 dB above its floor, that the model did not carry. With the benches' first 1/2 µm SAR switch, at the default tolerance, the DAC term put the model's third harmonic there at −97.9 dB against −101.9 dB on transistors. The runs outside CI (Distortion record) give both searches.
 
 ## Tests
 
