@@ -122,7 +122,7 @@ Every figure below comes from the sign-off run of `make check` on 2026-12-25, on
 
 The noise estimate at gains 2 and 1 is 302.7 and 605.3 µV at tt, 213.1 and 426.1 µV at ss_cold and 358.3 and 716.6 µV at ff_hot. No limit applies to it.
 
-`make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `doc/outside_ci.rst` records its figures. A whole `make check` took 24 minutes on 8 cores, and `.ci/run` on a clean clone 29 minutes while one more simulation ran beside it.
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `doc/outside_ci.rst` records its figures. A whole `make check` took 24 minutes on 8 cores, and `.ci/run` on a clean clone 28 minutes alone and 29 minutes with one more simulation beside it.
 
 ## Getting started
 
