@@ -8,14 +8,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import spice  # noqa: E402
+from model import decks, spice  # noqa: E402
 
-# Sampling groups of each side and the gains that select them
+# Summing node, output and group bottom plates of each side
 SIDES = {
-    "p": {"summing": "vgp", "output": "outp", "plates": {"a": "bap", "b": "bbp", "c": "bcp"}},
-    "n": {"summing": "vgn", "output": "outn", "plates": {"a": "ban", "b": "bbn", "c": "bcn"}},
+    "p": {"summing": "vgp", "output": "outp", "plates": {group: decks.plate(group, "p") for group in decks.GROUPS}},
+    "n": {"summing": "vgn", "output": "outn", "plates": {group: decks.plate(group, "n") for group in decks.GROUPS}},
 }
-GROUPS = {4: "abc", 2: "ab", 1: "a"}
 
 # MIM edge growth of the kit at the typical corner; every unit has the same size, so the ratios
 # barely depend on it
@@ -23,44 +22,33 @@ EDGE_UM = 0.15
 AREA_FF = 2.0
 
 
-def mim_units(cells, cell="sc_network"):
-    """MIM capacitance in fF between each pair of nets of one cell, keyed by (top, bottom)."""
-    blocks = spice.subcircuits(cells)
-    if cell not in blocks:
-        raise spice.SimulationError(f"the netlist has no subcircuit {cell}")
-    found = {}
-    for card in blocks[cell][1]:
-        if not card.startswith("x"):
-            continue
-        _, nodes, model, parameters = spice.instance(card)
-        if model != spice.MIM:
-            continue
-        try:
-            width, length = spice.number(parameters["w"]), spice.number(parameters["l"])
-        except KeyError:
-            raise spice.SimulationError(f"{cell}: a MIM capacitor without w and l") from None
-        copies = spice.number(parameters.get("m", parameters.get("mult", "1")))
-        value = AREA_FF * (width + EDGE_UM) * (length + EDGE_UM) * copies
-        key = (nodes[0], nodes[1])
-        found[key] = found.get(key, 0.0) + value
-    return found
+def unit_ff(size):
+    """Capacitance of one MIM unit of (w, l) in um."""
+    width, length = size
+    return AREA_FF * (width + EDGE_UM) * (length + EDGE_UM)
 
 
-def side_figures(units, wires, side, other):
+def side_units(cells, side):
+    """Feedback capacitance and the capacitance of each group of one side, in fF."""
+    sampling, feedback = spice.capacitor_units(cells, summing=side["summing"], output=side["output"])
+    stray = sorted(set(sampling) - set(side["plates"].values()))
+    if stray:
+        raise spice.SimulationError(f"a sampling capacitor on {stray[0]}, which is no group's bottom plate")
+    groups = {}
+    for name, plate in side["plates"].items():
+        if plate not in sampling:
+            raise spice.SimulationError(f"no sampling capacitor on {plate}")
+        groups[name] = sum(unit_ff(size) for size in sampling[plate])
+    return sum(unit_ff(size) for size in feedback), groups
+
+
+def side_figures(feedback, groups, wires, side, other):
     """Net coupling into one summing node outside the MIM units, its load and the ratio error of each gain."""
-    summing, output = side["summing"], side["output"]
+    output = side["output"]
     couplings = {net: value * 1e15 for net, value in wires.items()}
     own_output = couplings.get(output, 0.0)
     other_output = couplings.get(other["output"], 0.0)
     cross = sum(couplings.get(plate, 0.0) for plate in other["plates"].values())
-    feedback = units.get((summing, output), 0.0)
-    if feedback <= 0:
-        raise spice.SimulationError(f"no feedback capacitor between {summing} and {output}")
-    groups = {}
-    for name, plate in side["plates"].items():
-        groups[name] = units.get((summing, plate), 0.0)
-        if groups[name] <= 0:
-            raise spice.SimulationError(f"no sampling capacitor on {plate}")
 
     # Take the extraction's own edge capacitance of a unit from the sampling units
     # Every unit in the array carries the same fringe to its bottom plate and its strap, which
@@ -71,7 +59,7 @@ def side_figures(units, wires, side, other):
 
     # Count wire from the own side as part of Cs and Cf, from the other side against them
     errors = {}
-    for gain, names in GROUPS.items():
+    for gain, names in decks.GAINS.items():
         sampling = sum(groups[name] + couplings.get(side["plates"][name], 0.0) for name in names) - cross
         ratio = sampling / (feedback + own_output - other_output)
         errors[gain] = abs(ratio / gain - 1) * 100
@@ -80,15 +68,15 @@ def side_figures(units, wires, side, other):
 
 
 def figures(cells):
-    units = mim_units(cells)
     result = {}
-    worst = {gain: 0.0 for gain in GROUPS}
+    worst = {gain: 0.0 for gain in decks.GAINS}
     for name, side in SIDES.items():
         other = SIDES["n" if name == "p" else "p"]
+        feedback, groups = side_units(cells, side)
         wires = spice.node_capacitors(cells, side["summing"], cell="sc_network")
-        coupling, errors, wire = side_figures(units, wires, side, other)
+        coupling, errors, load = side_figures(feedback, groups, wires, side, other)
         result[f"coupling_{side['summing']}_ff"] = coupling
-        result[f"load_{side['summing']}_ff"] = wire
+        result[f"load_{side['summing']}_ff"] = load
         for gain, error in errors.items():
             worst[gain] = max(worst[gain], error)
     for gain, error in worst.items():
