@@ -6,7 +6,7 @@ sc_network device voltages in the settle stimulus
 vpd pd_src 0 pulse({vdd} 0 0.5u 2n 2n 1 1)
 vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n 0.998u 2u)
 
-* Full-scale steps of gain 1 at both ends of the input common-mode range
+* Full-scale steps of gain 1 at input common modes 50 mV either side of VCM
 * Each input reaches 0.45 and 1.35 V, the extremes that the bootstrapped switches must pass.
 .param gain=1
 vin_p inp_src 0 pwl(0 0.55 6.5u 0.55 6.502u 1.35 8.5u 1.35 8.502u 0.55 10.5u 0.55 10.502u 1.25

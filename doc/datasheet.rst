@@ -110,8 +110,9 @@ Operating conditions
      - 2 ns
      - as the benches drive them, through 1 kΩ
    * - Input common mode
-     - VCM ± 50 mV
-     - settling and gain checked at 0.85 and 0.95 V at ss_cold
+     - VCM (0.9 V)
+     - VCM ± 50 mV was run at ss_cold only. At ff_hot an input common mode
+       of 0.95 V fails the output common-mode row.
    * - Differential input
      - ±0.2, ±0.4 or ±0.8 V
      - full scale at gain 4, 2 or 1, always ±0.8 V differential output
@@ -407,9 +408,11 @@ compensation, so rerun the stability bench with your switch in
 
 Drive INP and INN from a source that settles on 1 pF per side within the
 sample phase (the benches use 1 kΩ per side) and keep the input common mode
-within 50 mV of VCM. VCM only charges capacitors, but at each phase change it
-takes charge from the top and bottom plates of both sides, so give it a
-low-impedance source (100 Ω in the benches) with its own decoupling.
+at VCM, because at ff_hot an input common mode 50 mV above VCM puts the
+output common mode more than 25 mV from 0.9 V. VCM only charges capacitors,
+but at each phase change it takes charge from the top and bottom plates of
+both sides, so give it a low-impedance source (100 Ω in the benches) with its
+own decoupling.
 
 Memory of the previous sample
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

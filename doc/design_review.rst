@@ -73,6 +73,12 @@ by ``make check``.
      - ``make crossings`` at ss_cold with the input common mode at 0.85 and
        0.95 V, recorded in the runs outside CI (13.3 mV of output common-mode
        error at most, 221 ns of settling).
+   * - Input common mode off VCM at ff_hot
+     - Seen after the gain select was built: 0.95 V at gain 4 fails the
+       output common-mode row.
+     - minor
+     - The datasheet allows only VCM.
+     - No row; ss_cold alone is run off VCM.
    * - CI time
      - 30 cold-started whole-circuit samples at 3 minutes each take
        90 core-minutes.

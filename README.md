@@ -35,7 +35,7 @@ The datasheet, `doc/datasheet.rst`, is the user guide: pins, operating condition
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, one domain for analog and logic |
-| INP, INN | input | differential input, common mode VCM ± 50 mV, full scale ±0.2, ±0.4 or ±0.8 V differential at gain 4, 2 or 1 |
+| INP, INN | input | differential input, common mode at VCM, full scale ±0.2, ±0.4 or ±0.8 V differential at gain 4, 2 or 1 |
 | VCM | input | 0.9 V common-mode reference, which only charges capacitors |
 | CLK | input | 500 kHz master clock, high for reset and sample, low for hold; hold it low while PD is asserted |
 | PD | input | power-down, active high; it must be asserted while VDD ramps, because the sequencer's flip-flops power up at random |
