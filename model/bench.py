@@ -185,7 +185,7 @@ def noise_run(corner, folder, top_text, fixture_text, values, following):
 
 # Whole circuit
 
-def whole_run(corner, folder, levels=None, name="whole", minutes=5, reltol=None):
+def whole_run(corner, folder, levels=None, name="whole", minutes=spice.LIMIT_MINUTES, reltol=None):
     if levels is None:
         levels = inputs_for(WHOLE_OUTPUTS, corner["gain"])
     holds = decks.hold_schedule(levels, FIRST_HOLD)

@@ -23,7 +23,12 @@ class SimulationError(Exception):
 
 # Run ngspice
 
-def run(deck, name, folder, minutes=5):
+# The default limit guards against a hung ngspice and stays inside the 30 minutes that signoff gives one
+# run. A transient that takes 2.6 minutes alone took over 5 minutes with make check's other benches beside it.
+LIMIT_MINUTES = 20
+
+
+def run(deck, name, folder, minutes=LIMIT_MINUTES):
     """Write DECK as folder/name.sp, run it in batch mode and return the log text."""
     folder = Path(folder)
     path = folder / f"{name}.sp"
