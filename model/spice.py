@@ -23,8 +23,8 @@ class SimulationError(Exception):
 
 # Run ngspice
 
-# The default limit guards against a hung ngspice and stays inside the 30 minutes that signoff gives one
-# run. A transient that takes 2.6 minutes alone took over 5 minutes with make check's other benches beside it.
+# Guards against a hung ngspice. The whole-circuit transient takes 2.6 minutes alone at tt and more than
+# 5 beside make check's other benches; signoff stops the whole bench run at 30 minutes.
 LIMIT_MINUTES = 20
 
 

@@ -92,7 +92,7 @@ At DC the capacitor-held nodes of the hold state have no defined level, so the s
 
 The ties name the OTA's internal nodes gpp, gpn, gnp, gnn, vo1p and vo1n, which the drawn core labels on metal, the top-level control nodes vctl1 and vctl2, where boundswing.spice joins the OTA's gate-side and sense-side ports, and the bootstrapped gates of the six p2 switches of the sampling network, which close in hold at every gain. The schematic names them xhda_p.g to xhdc_n.g and the flat extraction xhda_p_g to xhdc_n_g, and the bench takes the names that the network in the run has. The enable sources drive the top-level nets enable_b and enable_c. If one of these nets is renamed, or is not labelled in the layout, the bench stops before its first simulation and prints no figure.
 
-A run takes 6.3 to 7.0 minutes at tt on one core (`signoff sim signoff/boundswing.toml model --corner tt -j 1` at gains 4, 2 and 1, with the OTA and the sampling network extracted), most of it in the two transients. Alone the whole-circuit transient at tt takes 2.6 minutes; in one `.ci/run` on a clean clone, with make check's other benches beside it, it ran past 5 minutes. Each ngspice run of the model is stopped after 20 minutes (the DC sweeps after 2), inside the 30 minutes that signoff gives one run, and a run that is stopped fails the bench.
+A run takes 6.3 to 7.0 minutes at tt on one core (`signoff sim signoff/boundswing.toml model --corner tt -j 1` at gains 4, 2 and 1, with the OTA and the sampling network extracted), most of it in the two transients. Each ngspice run of the model is stopped after 20 minutes (the DC sweeps after 2), and a stopped run fails the bench; signoff stops the whole bench run at 30 minutes.
 
 ## Distortion record
 
